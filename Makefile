@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------------------
+# Makefile                       build, proof run and tests of opastim
+# ---------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all proof unit signoff test clean
+all: cosim
+
+include mk/cosim.mk
+
+# whole channel at the typical corner
+proof: cosim
+	signoff sim signoff/opastim.toml channel --corner typical --out build/proof
+
+# Tcl tests of the trim procedure and bench measurements
+unit:
+	tclsh tests/run.tcl
+
+# sign-off of every configuration, whole
+signoff: cosim
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

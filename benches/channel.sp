@@ -1,0 +1,71 @@
+opastim whole-channel bench
+* ---------------------------------------------------------------------------
+* channel.sp                     bias, stage and sequencer, two pulses
+* ---------------------------------------------------------------------------
+.include ../circuits/opastim_stage.sp
+.include sequencer.inc
+.param vdd=3.3 vccd=1.8
+
+* supplies
+vdd  vdd  0 pwl 0 0 1u {vdd}
+vccd vccd 0 pwl 0 0 1u {vccd}
+
+* clock 312.5 kHz and controls, through a cell's drive
+vclk   clk_s   0 pulse 0 {vccd} 1.6u 1n 1n 1.599u 3.2u
+vrst   rst_s   0 pwl 0 0 4u 0 4.001u {vccd}
+vstart start_s 0 pwl 0 0 8.1u 0 8.101u {vccd} 11.3u {vccd} 11.301u 0
++ 220.5u 0 220.501u {vccd} 223.7u {vccd} 223.701u 0
+vword  word_s  0 {vccd}
+rclk   clk_s   clk   1.5k
+rrst   rst_s   rst_n 1.5k
+rstart start_s start 1.5k
+ra0 word_s amplitude0 1.5k
+ra1 word_s amplitude1 1.5k
+ra2 word_s amplitude2 1.5k
+ra3 word_s amplitude3 1.5k
+ra4 word_s amplitude4 1.5k
+rd0 word_s duration0 1.5k
+rd1 word_s duration1 1.5k
+rd2 word_s duration2 1.5k
+rd3 word_s duration3 1.5k
+rd4 word_s duration4 1.5k
+
+* sequencer, amplitude 31 and duration 31
+xsequencer clk rst_n start amplitude0 amplitude1 amplitude2 amplitude3 amplitude4
++ duration0 duration1 duration2 duration3 duration4
++ en cath anod code0 code1 code2 code3 code4 busy vccd 0 opastim_sequencer
+
+* bias and stage, trim code 8
+xbias iref vdd 0 opastim_bias
+rt0 0   trim0 10k
+rt1 0   trim1 10k
+rt2 0   trim2 10k
+rt3 vdd trim3 10k
+xstage out iref en cath anod code0 code1 code2 code3 code4
++ trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
+
+* electrode to the return node
+vret  vret 0 pwl 0 0 1u {vdd/2}
+vprobe out probe 0
+relec probe electrode 4k
+celec electrode vret 25n
+
+.tran 20n 440u 0 100n
+.save i(vprobe)
+
+.control
+run
+let icath = (i(vprobe) - abs(i(vprobe))) / 2
+meas tran qcath integ icath from=0 to=215u
+meas tran qnet  integ i(vprobe) from=0 to=440u
+meas tran imax  max i(vprobe) from=0 to=440u
+meas tran imin  min i(vprobe) from=0 to=440u
+let phase_charge_nc = abs(qcath) * 1e9
+let residual_pct = 100 * abs(qnet) / abs(qcath)
+let peak_ua = abs(imax) * 1e6
+if abs(imin) > abs(imax)
+  let peak_ua = abs(imin) * 1e6
+end
+print phase_charge_nc residual_pct peak_ua
+.endc
+.end

@@ -1,0 +1,60 @@
+opastim wake bench
+* ---------------------------------------------------------------------------
+* wake.sp                        settling from enable, bias running
+* ---------------------------------------------------------------------------
+.include ../circuits/opastim_stage.sp
+.param vdd=3.3 vccd=1.8
+
+* supplies, bias already running
+vdd  vdd  0 pwl 0 0 1u {vdd}
+vccd vccd 0 pwl 0 0 1u {vccd}
+xbias iref vdd 0 opastim_bias
+
+* logic inputs through a cell's drive: cathodic request with en at 20 us,
+* sleep at 40 us, anodic request with en at 60 us
+ven   en_s   0 pwl 0 0 20u 0 20.001u {vccd} 40u {vccd} 40.001u 0 60u 0 60.001u {vccd}
+vcath cath_s 0 pwl 0 0 20u 0 20.001u {vccd} 40u {vccd} 40.001u 0
+vanod anod_s 0 pwl 0 0 60u 0 60.001u {vccd}
+vcode code_s 0 {vccd}
+ren   en_s   en   2k
+rcath cath_s cath 2k
+ranod anod_s anod 2k
+rc0 code_s code0 2k
+rc1 code_s code1 2k
+rc2 code_s code2 2k
+rc3 code_s code3 2k
+rc4 code_s code4 2k
+
+* trim code 8
+rt0 0   trim0 10k
+rt1 0   trim1 10k
+rt2 0   trim2 10k
+rt3 vdd trim3 10k
+
+xstage out iref en cath anod code0 code1 code2 code3 code4
++ trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
+
+* tester holds the output at vret
+vret vret 0 {vdd/2}
+vout out vret 0
+
+.tran 5n 80u
+.save i(vout)
+
+.control
+run
+meas tran final_cath avg i(vout) from=36u to=39u
+meas tran final_anod avg i(vout) from=76u to=79u
+let err_cath = abs(i(vout) - final_cath) - 0.02 * abs(final_cath)
+let err_anod = abs(i(vout) - final_anod) - 0.02 * abs(final_anod)
+meas tran cross_cath when err_cath=0 cross=last from=20u to=36u
+meas tran cross_anod when err_anod=0 cross=last from=60u to=76u
+let settle_cath_us = (cross_cath - 20e-6) * 1e6
+let settle_anod_us = (cross_anod - 60e-6) * 1e6
+let settle_us = settle_cath_us
+if settle_anod_us > settle_cath_us
+  let settle_us = settle_anod_us
+end
+print settle_cath_us settle_anod_us settle_us
+.endc
+.end

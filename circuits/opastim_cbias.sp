@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* opastim_cbias.sp               reference switch, cascode biases, sleep clamps
+* ---------------------------------------------------------------------------
+.subckt opastim_cbias iref en enb vbn vcn vpc vdd vss
+
+* reference switch, iref reaches the core's diode only when awake
+xrefn iref en  vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefp iref enb vbn vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------------
+* NMOS cascode bias vcn
+* ---------------------------------------------------------------------------
+* Two DAC units copy 2 LSB into a PMOS mirror, which feeds a diode of a
+* quarter of their W/L, so vcn = Vth + 2 Vov and the DAC sources keep Vds
+* near 0.33 V.
+xsink0 vpb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsink1 vpb vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpdiode vpb vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpcopy  vcn vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xndiode vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---------------------------------------------------------------------------
+* PMOS cascode bias vpc
+* ---------------------------------------------------------------------------
+* W=1 L=1.7 at 2 LSB: Vsg near 1.5 V, which leaves the mirror sources
+* about 0.4 V of Vsd.
+xsink2 vpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsink3 vpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvpc vpc vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* decoupling; vpc absorbs the charge of the switched anodic cascode gate
+xdecn vcn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xdecp vdd vpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------------------
+* Sleep clamps
+* ---------------------------------------------------------------------------
+xclvbn vbn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclvcn vcn enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclvpb vpb en  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclvpc vpc en  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends opastim_cbias

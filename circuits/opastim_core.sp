@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* opastim_core.sp                DAC, trimmed mirror and output switches
+* ---------------------------------------------------------------------------
+.subckt opastim_core out vbn vcn vpc en b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4
++ trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
++ aweak aweakb amain amainb arel arelb vdd vss
+
+* current sink and source
+xdac xn vbn vcn b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd vss opastim_dac
+xmirror vg xp vpc en arel arelb trim0 trim1 trim2 trim3 vdd vss opastim_mirror
+
+* steering
+xsteer xn vg steer steerb vdd vss opastim_steer_switch
+
+* cathodic path
+xcweak xn out cweak cweakb vdd vss opastim_weak_switch
+xcmain xn out cmain cmainb vdd vss opastim_main_switch
+
+* anodic path
+xaweak xp out aweak aweakb vdd vss opastim_weak_switch
+xamain xp out amain amainb vdd vss opastim_main_switch
+
+* wire load estimates, removed once the core is drawn
+cwire_xn  xn  vss 50f
+cwire_xp  xp  vss 50f
+cwire_out out vss 200f
+cwire_vbn vbn vss 100f
+
+.ends opastim_core

@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* opastim_switches.sp            output, weak and steering switches
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Main switch, transmission gate
+* ---------------------------------------------------------------------------
+* NMOS 20/0.5 and PMOS 40/0.5: about 260 Ohm with the output at vret, so
+* under 30 mV at 100 uA. Both halves, since the output spans vret +-0.9 V.
+.subckt opastim_main_switch x out on onb vdd vss
+xn x on  out vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp x onb out vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+.ends opastim_main_switch
+
+* ---------------------------------------------------------------------------
+* Weak switch, small transmission gate and poly resistor
+* ---------------------------------------------------------------------------
+* res_high_po 0.35 x 60: about 57 kOhm typical and 48 kOhm at the low
+* resistor corner, so the equalisation current stays under 65 uA.
+.subckt opastim_weak_switch x out on onb vdd vss
+xn x on  mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp x onb mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr mid out vss sky130_fd_pr__res_high_po w=0.35 l=60
+.ends opastim_weak_switch
+
+* ---------------------------------------------------------------------------
+* Steering switch, joins xn to the mirror input outside the cathodic phase
+* ---------------------------------------------------------------------------
+* Sized for 100 uA near 2.1 V, where the NMOS half is weak.
+.subckt opastim_steer_switch xn vg on onb vdd vss
+xn xn on  vg vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp xn onb vg vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends opastim_steer_switch

@@ -1,0 +1,117 @@
+=====================
+opastim design failures
+=====================
+
+Each entry is a failure met while the first transistor-level cut of the
+channel was brought up, with its cause and its fix. Figures name the run
+that showed them (``signoff sim`` on one bench at one corner unless said).
+
+1. DAC edges pulled the bias lines
+==================================
+
+The first DAC switched each bit by moving its cascode gates between ``vcn``
+and ground. At every DAC edge the discharged gates shared charge with
+``vcn``, which fell from 1.34 V to 0.67 V, and ``vbn`` was kicked up. The
+cathodic current reached 200 uA for about 100 ns (core block bench, output
+held, typical).
+
+Fix: every unit now runs whenever the channel is awake and a differential
+pair steers it to ``xn`` or to a dump node at ``vdd``. The bias lines see
+no switched load.
+
+2. Steering spike at the DAC's turn-on
+======================================
+
+A dumped unit's drain sits near 2.2 V. Switched to ``xn`` with a driver
+edge of a few ns, the drains of 31 units (about 0.3 pC at code 31 with the
+output low) reached the electrode as a spike of about 50 uA on top of the
+full-scale current (core block bench, typical).
+
+Fix: each bit's steering lines pass an RC of 93 kOhm (``res_high_po``) and
+0.29 pF (MIM), so the steering edge lasts about 30 ns and the charge
+arrives as a ramp.
+
+3. Output cascode release and hold
+==================================
+
+Releasing the anodic output cascode with a fast switch dumped the charge
+left on the cascodes' source node into the electrode (60 uA above full
+scale). Holding it off with a fast pull-up at the anodic end coupled about
+80 fC through the cascodes' gate-drain overlap, which gave 126 uA in the
+whole-channel bench at typical.
+
+Fix: the three devices that move the output cascode gate ``vpco`` are
+0.5/4, so the gate moves over tens of ns in both directions.
+
+4. Trim map far from its nominal
+================================
+
+Trim segments of 1.2, 2.4, 4.8 and 9.6 um fell in other model bins than the
+20 um mirror units and carried up to 1.7 times their width share. Code 3
+gave the same ratio as code 4, code 7 sat above code 8, and a trimmed
+sample missed the 1 % balance row (1.21 %, ``trim`` bench, typical, second
+sample).
+
+Fix: the segments are 1, 2, 4 and 8 copies of one 1.7/2 device, so their
+binary weights are exact. Its size and the width of the last fixed output
+device were set by a block run of the map at the three corners. The step is
+now 0.0072 typical, 0.0074 slow and 0.0070 fast, and code 0 and code 15 lie
+within 0.3 % of the nominal map.
+
+5. Mirror ratio 1 % high at code 8
+==================================
+
+With widths alone the mirror gave 1.010 at code 8 (core block bench,
+typical). Narrow-width effects in the odd-sized output device made the
+difference, and it was recentred with the map fix above.
+
+6. Electrode at ground during the first pulse
+=============================================
+
+The first channel bench held ``vret`` at its final value from time zero
+while ``vdd`` ramped. The operating point left ``out`` at ground and the
+25 nF electrode charged to -1.65 V, so no cathodic charge flowed. The bench
+now ramps ``vret`` with ``vdd``.
+
+7. Slow drift in the held output current
+========================================
+
+With ngspice's default trapezoidal integration the current of the ideal
+source holding ``out`` drifted by about 3 % over 4 us after the DAC turned
+on, so ``wake`` read 2.4 to 15.8 us. The same deck with gear integration
+settles in 0.53 us, and every node voltage agreed between the two runs.
+All benches now run with ``method=gear``.
+
+8. Hot-carrier current in the cascode bias mirror
+=================================================
+
+The kit's 5 V PMOS model at L = 2 um draws a substrate current of several
+percent of its drain current at 2 V and more across it, at the fast corner
+and 70 C. The PMOS mirror that feeds the ``vcn`` diode (W=8 L=2) sat there.
+It is now W=16 L=4.
+
+9. Current overshoot when a phase is requested with enable (open)
+=================================================================
+
+When ``en`` rises together with ``cath`` or ``anod``, the DAC turns on about
+300 ns later, while ``vcn`` is still rising from its sleep clamp. The
+reference cascode is then off, ``iref`` lifts ``vbn`` to 1.3 V, and the
+output reaches 306 uA cathodic and 149 uA anodic for about 50 ns (``wake``
+bench with the output held, typical). The sequencer always spends one
+3.2 us Wake cycle before a phase, so the whole channel does not show it,
+and no row measures it. Cutting the ``vcn`` decoupling from 1 pF to
+0.25 pF brought the cathodic peak from 347 uA to 306 uA. A fix that holds
+the DAC until the cascode bias is up is still to be designed.
+
+10. Mirror ratio moves with the current level (open)
+====================================================
+
+At code 1 (3.2 uA) the anodic charge of a 31-cycle pulse exceeds the
+cathodic one by 5.8 % at trim code 8 (``balance`` bench, typical), against
+0.2 % at code 31. The mirror's fixed part and its trim segments are of
+different sizes (20/1, 9.4/1 and 1.7/2), so their threshold voltages
+differ, and at 3 uA the mirror runs in weak inversion, where that
+difference counts exponentially. The map was set at full scale only. A
+mirror built from one device size throughout is the likely fix, and it is
+still to be designed. The row ``balance_amplitude1`` stays on the pending
+list until then.
