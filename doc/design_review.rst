@@ -5,11 +5,11 @@ opastim design review findings
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and arithmetic. The
-table below keeps each finding with its failing case, its severity, the fix
-taken and the test or run that covers it. Rows 1 to 13 come from the first
-review of the plan, row 14 from a second one. A run named "later" is not
-built yet and is listed in ``signoff/pending``.
+The channel's architecture was reviewed before design work, by reading and
+arithmetic. The table below keeps each finding with its failing case, its
+severity, the fix taken and the test or run that covers it. Rows 1 to 13
+come from the first review, row 14 from a second one. A run named "later"
+is not built yet and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,12 @@ built yet and is listed in ``signoff/pending``.
      - One ``opastim_driver`` orders both phases. A phase's switches close
        only once the other phase's switches are seen open at their own gate
        nets.
-     - ``channel`` ``edge_peak`` at every corner. The planted fault
-       ``no_interlock`` must fail ``edge_peak``.
+     - ``channel`` ``edge_peak`` at every corner, and the gaps printed by
+       the ``order`` block bench. The planted fault ``main_with_weak``,
+       which closes each main switch with its weak switch, must fail
+       ``edge_peak``. A fault that only removed the interlock left the peak
+       at 112.7 uA in a stage run at fast, because the cathodic switches
+       open within 2 ns, so it is not planted.
    * - 3
      - The anodic order closed ``amain`` before steering, so the idle
        mirror gate turned the output PMOS hard on, about 1 pC.
@@ -89,8 +93,11 @@ built yet and is listed in ``signoff/pending``.
      - major
      - Shifters hold a low output while ``vccd`` is absent, and every switch
        and bit enable is gated by ``en`` in the ``vdd`` domain.
-     - ``powerup`` block bench (eight shifters, ``vccd`` held at zero for
-       50 us). The whole-stage power-up run with mismatch samples is later.
+     - ``powerup`` bench: the whole stage with ``vdd`` up and ``vccd`` held
+       at zero for 50 us, three mismatch samples at every corner, own rows
+       ``powerup_output`` (under 1 nA) and ``powerup_supply`` (under
+       100 nA). The shifters alone also have the block bench
+       ``lshift_powerup``.
    * - 9
      - A 10 uA reference against a 3.226 uA unit needs a 3.1-unit diode.
      - minor
@@ -127,4 +134,7 @@ built yet and is listed in ``signoff/pending``.
      - The DAC runs into the mirror whenever the channel is awake and idle,
        and at the anodic start, with the anodic output cascode held off by
        ``arel``. The cascode is released last and held off first.
-     - Balance checks at amplitude 1 and at duration 1 are later.
+     - ``balance`` bench, own rows ``balance_amplitude1`` and
+       ``balance_duration1`` at every corner. Both miss their 1 % limit
+       and stand on the pending list, for causes other than the gate
+       charge (see the failure notes).

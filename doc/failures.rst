@@ -115,3 +115,15 @@ difference counts exponentially. The map was set at full scale only. A
 mirror built from one device size throughout is the likely fix, and it is
 still to be designed. The row ``balance_amplitude1`` stays on the pending
 list until then.
+
+11. One-cycle pulse unbalanced at the fast corner (open)
+========================================================
+
+At code 31 and one 3.2 us cycle the net charge is 1.42 % of the phase at
+the fast corner, against 0.09 % at typical (``balance`` bench, whole sign-off
+run). At fast the anodic current reaches half scale 19 ns later after its
+phase edge than the cathodic one does, because the output cascode's gate is
+released through a deliberately slow 0.5/4 switch while the DAC ramps
+through a poly resistor and MIM capacitor, and the two do not track over
+the corners. The mirror ratio at trim code 8 is also 0.995 there. Making
+both ramps from the same resistor and capacitor types is the likely fix.

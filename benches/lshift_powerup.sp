@@ -1,6 +1,6 @@
-* powerup: eight level shifters, vdd up with vccd held at 0 for 50 us
+opastim level-shifter power-up bench
 * ---------------------------------------------------------------------------
-* powerup.sp                     level shifters with the logic supply absent
+* lshift_powerup.sp              level shifters with the logic supply absent
 * ---------------------------------------------------------------------------
 
 * supplies
