@@ -41,11 +41,14 @@ is not built yet and is listed in ``signoff/pending``.
        only once the other phase's switches are seen open at their own gate
        nets.
      - ``channel`` ``edge_peak`` at every corner, and the gaps printed by
-       the ``order`` block bench. The planted fault ``main_with_weak``,
-       which closes each main switch with its weak switch, must fail
-       ``edge_peak``. A fault that only removed the interlock left the peak
-       at 112.7 uA in a stage run at fast, because the cathodic switches
-       open within 2 ns, so it is not planted.
+       the ``order`` block bench. The planted fault ``release_with_weak``
+       (the anodic cascode released with the weak switch) fails
+       ``edge_peak`` (192.6 uA at typical). The planted fault
+       ``main_with_weak`` (each main switch closed with its weak switch) is
+       not caught by the whole-channel bench and is a listed miss. A fault
+       that only removed the interlock left the peak at 112.7 uA in a
+       stage run at fast, because the cathodic switches open within 2 ns,
+       so it is not planted.
    * - 3
      - The anodic order closed ``amain`` before steering, so the idle
        mirror gate turned the output PMOS hard on, about 1 pC.

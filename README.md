@@ -32,17 +32,45 @@ no charge-sharing step reaches the electrode.
 
 ## 1 Results
 
-The table gives the figures of the last whole sign-off run
-(`signoff run signoff/opastim.toml`, the run that `make test` makes), all
-from schematics with estimated wire loads, with the worst corner or sample
-named. No figure comes from a layout or from the model yet.
+The table gives the figures of a whole sign-off run (`signoff run
+signoff/opastim.toml` inside `.ci/run` on a clean clone, 313 s wall time on
+8 cores), all from schematics with estimated wire loads, with the worst
+corner or sample named. No figure comes from a layout or from the model
+yet. The corners are typical (tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high
+resistors and capacitors) and fast (ff, 3.6 V, 70 C, low resistors and
+capacitors). Every deck runs with gear integration, because trapezoidal
+integration left a drift of a few percent in the current of an ideal
+source holding the output.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-RESULTS_TABLE
+| Cathodic phase charge, code 31, 31 cycles, typical (`function_typical`) | 9.42 to 10.42 nC | 9.715 nC | typical |
+| The same at every corner (`function_corners`) | 7.94 to 11.90 nC | 8.608 to 10.849 nC | slow, fast |
+| Peak output current at any edge (`edge_peak`) | at most 125 uA | 111.6 uA | fast |
+| Balance after trim, 10 samples (`charge_balance`) | at most 1 % | 0.417 % | typical, sample 5 |
+| Balance at trim code 8, 10 samples (stretch) | printed | 0.04 to 3.39 % | every corner |
+| Net charge after two pulses (stretch) | printed | 0.37 to 0.76 % | typical, fast |
+| Wake from enable to 2 % (`wake_settling`) | at most 2 us | 0.503 us | slow |
+| Compliance at vret +-0.9 V (`compliance`) | at most 3 % | 0.441 % | typical |
+| Sleep current of the stage (`sleep_current`) | at most 100 nA | 8.27 nA | fast |
+| Supply current, code 31 anodic (`supply_current`) | at most 460 uA | 232.5 uA | typical |
+| Bias start-up, 1 us and 1 ms ramps (`bias_startup`) | at most 20 us (5 us stretch) | 1.52 us | slow |
+| Net charge, code 31, one cycle (own row) | at most 1 % | 1.42 % (missed) | fast |
+| Net charge, code 1, 31 cycles (own row) | at most 1 % | 8.21 % (missed) | slow |
+| Output current with vccd absent for 50 us (own row) | at most 1 nA | 0.001 nA | fast, 3 samples |
+| Stage supply with vccd absent (own row) | at most 100 nA | 7.9 nA | fast, 3 samples |
+| DNL, model agreement, sequencer bench, reset, flow | as locked | not built | pending |
 
 Rows that are not met, and every part of the specification that is not
-built yet, are listed in `signoff/pending` with their reasons.
+built yet, are listed in `signoff/pending` with their reasons. The design
+failures met so far, with their causes and fixes, are in
+`doc/failures.rst`, and the design review's findings with the runs that
+cover them in `doc/design_review.rst`.
+
+Block benches that no row uses are left out of the sign-off run and are run
+by hand with `signoff sim signoff/opastim.toml BENCH --corner NAME`: `bias`
+(the reference current), `order` (the driver's edge delays and interlock
+gaps) and `lshift_powerup` (the shifters with `vccd` absent).
 
 ## 2 Use
 
