@@ -33,7 +33,7 @@ no charge-sharing step reaches the electrode.
 ## 1 Results
 
 The table gives the figures of a whole sign-off run (`signoff run
-signoff/opastim.toml` inside `.ci/run` on a clean clone, 313 s wall time on
+signoff/opastim.toml` inside `.ci/run` on a clean clone, 481 s wall time on
 8 cores), all from schematics with estimated wire loads, with the worst
 corner or sample named. No figure comes from a layout or from the model
 yet. The corners are typical (tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high
