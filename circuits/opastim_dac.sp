@@ -42,7 +42,7 @@ xcbb  slowb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * ---------------------------------------------------------------------------
 * DAC: 3-unit reference diode, bits of 1, 2, 4, 8 and 16 units
 * ---------------------------------------------------------------------------
-.subckt opastim_dac xn vbn vcn b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd vss
+.subckt opastim_dac xn vbn vcn b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 vdd vss
 
 * bit line filters
 xfilter0 b0 bb0 s0 sb0 vss opastim_dac_bitfilter

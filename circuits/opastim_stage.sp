@@ -23,7 +23,7 @@ xdriver en_h cath_h anod_h code0_h code1_h code2_h code3_h code4_h
 xcbias iref en_h en_hb vbn vcn vpc vdd vss opastim_cbias
 
 * output stage
-xcore out vbn vcn vpc en_h b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4
+xcore out vbn vcn vpc en_h b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
 + trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
 + aweak aweakb amain amainb arel arelb vdd vss opastim_core
 
