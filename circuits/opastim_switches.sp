@@ -5,11 +5,13 @@
 * ---------------------------------------------------------------------------
 * Main switch, transmission gate
 * ---------------------------------------------------------------------------
-* NMOS 20/0.5 and PMOS 40/0.5: about 260 Ohm with the output at vret, so
-* under 30 mV at 100 uA. Both halves, since the output spans vret +-0.9 V.
+* Equal halves, 30/0.5 each: near vret their overlap and channel charges are
+* close in size and of opposite sign, so an opening switch leaves little net
+* charge on the output. About 250 Ohm with the output at
+* vret, and under 45 mV at 100 uA at vret +-0.9 V.
 .subckt opastim_main_switch x out on onb vdd vss
-xn x on  out vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp x onb out vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn x on  out vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp x onb out vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends opastim_main_switch
 
 * ---------------------------------------------------------------------------
