@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof unit signoff test clean
+.PHONY: all proof unit signoff test crossings clean
 all: cosim
 
 include mk/cosim.mk
@@ -25,6 +25,11 @@ signoff: cosim
 	done
 
 test: unit signoff
+
+# block benches at the range crossings, outside CI
+CROSSING_BENCHES ?= bias order wake compliance
+crossings: cosim
+	tclsh benches/crossings.tcl $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
