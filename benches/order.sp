@@ -1,161 +1,168 @@
-* order: edge order of the driver behind its level shifters
+opastim order bench
 * ---------------------------------------------------------------------------
-* order.sp                       driver edge order, delays and interlock gaps
+* order.sp                       edge order, delays and interlock margins
 * ---------------------------------------------------------------------------
+.include ../circuits/opastim_stage.sp
+.param vdd=3.3 vccd=1.8
 
-* supplies
-Vdd  vdd  0 PWL(0 0 1u {vdd})
-Vccd vccd 0 PWL(0 0 1u {vccd})
-Vss  vss  0 0
+* supplies, bias
+vdd  vdd  0 pwl 0 0 1u {vdd}
+vccd vccd 0 pwl 0 0 1u {vccd}
+xbias iref vdd 0 opastim_bias
 
 * ---------------------------------------------------------------------------
 * Logic inputs
 * ---------------------------------------------------------------------------
-* First case: wake at 2 us, cathodic at 3 us, phase change at 5 us, anodic
-* end at 7 us, sleep at 8 us. Second case: en rises with cath at 9 us and
-* with anod at 12 us. Code 31 from 1.5 us, 1 ns edges.
-Ven   src_en   0 PWL(0 0 2u 0 2.001u {vccd} 8u {vccd} 8.001u 0 9u 0 9.001u {vccd}
-+                    11u {vccd} 11.001u 0 12u 0 12.001u {vccd} 14u {vccd} 14.001u 0)
-Vcath src_cath 0 PWL(0 0 3u 0 3.001u {vccd} 5u {vccd} 5.001u 0 9u 0 9.001u {vccd}
-+                    11u {vccd} 11.001u 0)
-Vanod src_anod 0 PWL(0 0 5u 0 5.001u {vccd} 7u {vccd} 7.001u 0 12u 0 12.001u {vccd}
-+                    14u {vccd} 14.001u 0)
-Vcode src_code 0 PWL(0 0 1.5u 0 1.501u {vccd})
+* Wake at 3 us, cathodic at 4 us, phase change at 5.5 us, anodic end at
+* 7 us, sleep at 7.5 us, then en together with anod at 8.5 us. Code 31,
+* 1 ns edges through a cell's drive.
+ven   en_s   0 pwl 0 0 3u 0 3.001u {vccd} 7.5u {vccd} 7.501u 0 8.5u 0 8.501u {vccd}
+vcath cath_s 0 pwl 0 0 4u 0 4.001u {vccd} 5.5u {vccd} 5.501u 0
+vanod anod_s 0 pwl 0 0 5.5u 0 5.501u {vccd} 7u {vccd} 7.001u 0 8.5u 0 8.501u {vccd}
+vcode code_s 0 {vccd}
+ren   en_s   en   2k
+rcath cath_s cath 2k
+ranod anod_s anod 2k
+rc0 code_s code0 2k
+rc1 code_s code1 2k
+rc2 code_s code2 2k
+rc3 code_s code3 2k
+rc4 code_s code4 2k
 
-* 2 kOhm logic cell output
-Ren    src_en   in_en    2k
-Rcath  src_cath in_cath  2k
-Ranod  src_anod in_anod  2k
-Rcode0 src_code in_code0 2k
-Rcode1 src_code in_code1 2k
-Rcode2 src_code in_code2 2k
-Rcode3 src_code in_code3 2k
-Rcode4 src_code in_code4 2k
+* trim code 8
+rt0 0   trim0 10k
+rt1 0   trim1 10k
+rt2 0   trim2 10k
+rt3 vdd trim3 10k
 
-* ---------------------------------------------------------------------------
-* Shifters and driver
-* ---------------------------------------------------------------------------
-Xen    in_en    en    enb    vccd vdd vss opastim_lshift
-Xcath  in_cath  cath  cathb  vccd vdd vss opastim_lshift
-Xanod  in_anod  anod  anodb  vccd vdd vss opastim_lshift
-Xcode0 in_code0 code0 codeb0 vccd vdd vss opastim_lshift
-Xcode1 in_code1 code1 codeb1 vccd vdd vss opastim_lshift
-Xcode2 in_code2 code2 codeb2 vccd vdd vss opastim_lshift
-Xcode3 in_code3 code3 codeb3 vccd vdd vss opastim_lshift
-Xcode4 in_code4 code4 codeb4 vccd vdd vss opastim_lshift
+xstage out iref en cath anod code0 code1 code2 code3 code4
++ trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
 
-Xdriver en cath anod code0 code1 code2 code3 code4
-+ steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
-+ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd vss opastim_driver
+* tester holds the output at vret
+vret vret 0 pwl 0 0 1u {vdd/2}
+vout out vret 0
 
-* ---------------------------------------------------------------------------
-* Core gate loads
-* ---------------------------------------------------------------------------
-Csteer  steer  0 20f
-Csteerb steerb 0 20f
-Ccweak  cweak  0 20f
-Ccweakb cweakb 0 20f
-Caweak  aweak  0 20f
-Caweakb aweakb 0 20f
-Ccmain  cmain  0 60f
-Ccmainb cmainb 0 150f
-Camain  amain  0 60f
-Camainb amainb 0 150f
-Carel   arel   0 40f
-Carelb  arelb  0 40f
-* 30 fF and 10 fF a DAC unit
-Cb0  b0  0 40f
-Cb1  b1  0 50f
-Cb2  b2  0 70f
-Cb3  b3  0 110f
-Cb4  b4  0 190f
-Cbb0 bb0 0 40f
-Cbb1 bb1 0 50f
-Cbb2 bb2 0 70f
-Cbb3 bb3 0 110f
-Cbb4 bb4 0 190f
+.tran 0.2n 10u 0 1n
+.save i(vout) v(xstage.cath_h) v(xstage.anod_h) v(xstage.steer)
++ v(xstage.cweak) v(xstage.cmain) v(xstage.cmainb) v(xstage.aweak)
++ v(xstage.amain) v(xstage.amainb) v(xstage.arel) v(xstage.s0) v(xstage.s1)
++ v(xstage.s2) v(xstage.s3) v(xstage.s4) v(xstage.b4)
 
 .csparam half = {vdd / 2}
+.csparam low  = {0.1 * vdd}
+.csparam high = {0.9 * vdd}
+.csparam safe = {0.2 * vdd}
 
 .control
-save i(vdd) i(vccd) v(en) v(cath) v(anod) v(steer) v(cweak) v(cmain) v(aweak) v(amain) v(arel) v(b0)
-tran 0.2n 15u 0 0.5n
+run
 
 * equalisation
-meas tran eq_cath_s trig v(cweak) val=$&half rise=1 targ v(cmain) val=$&half rise=1
-meas tran eq_anod_s trig v(aweak) val=$&half rise=1 targ v(amain) val=$&half rise=1
+meas tran eq_cath_s trig v(xstage.cweak) val=$&half rise=1 targ v(xstage.cmain) val=$&half rise=1
+meas tran eq_anod_s trig v(xstage.aweak) val=$&half rise=1 targ v(xstage.amain) val=$&half rise=1
 
-* start and stop from the driver's phase inputs
-meas tran start_cath_s trig v(cath) val=$&half rise=1 targ v(b0)   val=$&half td=3u rise=1
-meas tran start_anod_s trig v(anod) val=$&half rise=1 targ v(arel) val=$&half rise=1
-meas tran stop_cath_s  trig v(cath) val=$&half fall=1 targ v(b0)   val=$&half td=5u fall=1
-meas tran stop_anod_s  trig v(anod) val=$&half fall=1 targ v(arel) val=$&half fall=1
+* phase starts and ends, from the shifted phase inputs to the current path
+meas tran start_cath_s trig v(xstage.cath_h) val=$&half rise=1 targ v(xstage.b4)   val=$&half td=4u rise=1
+meas tran start_anod_s trig v(xstage.anod_h) val=$&half rise=1 targ v(xstage.arel) val=$&half rise=1
+meas tran stop_cath_s  trig v(xstage.cath_h) val=$&half fall=1 targ v(xstage.b4)   val=$&half td=5.5u fall=1
+meas tran stop_anod_s  trig v(xstage.anod_h) val=$&half fall=1 targ v(xstage.arel) val=$&half fall=1
 
-* cathodic start
-meas tran gap_dacoff_s trig v(b0)    val=$&half td=3u fall=1 targ v(steer) val=$&half fall=1
-meas tran gap_steer_s  trig v(steer) val=$&half fall=1       targ v(cweak) val=$&half rise=1
-meas tran gap_dacon_s  trig v(cmain) val=$&half rise=1       targ v(b0)    val=$&half td=3u rise=1
+* cathodic start: filtered lines down, then steering opens
+meas tran down0 when v(xstage.s0)=$&safe td=4u fall=1
+meas tran down1 when v(xstage.s1)=$&safe td=4u fall=1
+meas tran down2 when v(xstage.s2)=$&safe td=4u fall=1
+meas tran down3 when v(xstage.s3)=$&safe td=4u fall=1
+meas tran down4 when v(xstage.s4)=$&safe td=4u fall=1
+meas tran steer_open when v(xstage.steer)=$&half td=4u fall=1
+meas tran gap_dacon_s trig v(xstage.cmain) val=$&half rise=1 targ v(xstage.b4) val=$&half td=4u rise=1
 
-* phase change
-meas tran gap_release_s trig v(b0)    val=$&half td=5u fall=1 targ v(cmain) val=$&half fall=1
-meas tran gap_return_s  trig v(cmain) val=$&half fall=1       targ v(steer) val=$&half td=5u rise=1
-meas tran gap_cross_s   trig v(cmain) val=$&half fall=1       targ v(aweak) val=$&half rise=1
-meas tran gap_arel_s    trig v(amain) val=$&half rise=1       targ v(arel)  val=$&half rise=1
+* cathodic end: filtered lines down, then the switches open
+meas tran end0 when v(xstage.s0)=$&safe td=5.5u fall=1
+meas tran end1 when v(xstage.s1)=$&safe td=5.5u fall=1
+meas tran end2 when v(xstage.s2)=$&safe td=5.5u fall=1
+meas tran end3 when v(xstage.s3)=$&safe td=5.5u fall=1
+meas tran end4 when v(xstage.s4)=$&safe td=5.5u fall=1
+meas tran cmain_open when v(xstage.cmain)=$&half td=5.5u fall=1
+meas tran gap_return_s trig v(xstage.cmain) val=$&half td=5.5u fall=1 targ v(xstage.steer) val=$&half td=5.5u rise=1
+meas tran gap_cross_s  trig v(xstage.cmain) val=$&half td=5.5u fall=1 targ v(xstage.aweak) val=$&half rise=1
+meas tran gap_arel_s   trig v(xstage.amain) val=$&half rise=1 targ v(xstage.arel) val=$&half rise=1
 
 * anodic end
-meas tran gap_hold_s trig v(arel) val=$&half fall=1 targ v(amain) val=$&half fall=1
+meas tran gap_hold_s trig v(xstage.arel) val=$&half fall=1 targ v(xstage.amain) val=$&half td=7u fall=1
 
-* asleep, shifters included
-meas tran sleep_idd_a  avg i(vdd)  from=8.5u to=8.95u
-meas tran sleep_iccd_a avg i(vccd) from=8.5u to=8.95u
+* main switch gate edges, 10 to 90 %
+meas tran cmain_rise_s  trig v(xstage.cmain)  val=$&low  td=4u rise=1 targ v(xstage.cmain)  val=$&high td=4u rise=1
+meas tran cmain_fall_s  trig v(xstage.cmain)  val=$&high td=5u fall=1 targ v(xstage.cmain)  val=$&low  td=5u fall=1
+meas tran cmainb_fall_s trig v(xstage.cmainb) val=$&high td=4u fall=1 targ v(xstage.cmainb) val=$&low td=4u fall=1
+meas tran cmainb_rise_s trig v(xstage.cmainb) val=$&low  td=5u rise=1 targ v(xstage.cmainb) val=$&high td=5u rise=1
+meas tran amain_rise_s  trig v(xstage.amain)  val=$&low  td=5.5u rise=1 targ v(xstage.amain)  val=$&high td=5.5u rise=1
+meas tran amain_fall_s  trig v(xstage.amain)  val=$&high td=7u fall=1 targ v(xstage.amain)  val=$&low  td=7u fall=1
+meas tran amainb_fall_s trig v(xstage.amainb) val=$&high td=5.5u fall=1 targ v(xstage.amainb) val=$&low td=5.5u fall=1
+meas tran amainb_rise_s trig v(xstage.amainb) val=$&low  td=7u rise=1 targ v(xstage.amainb) val=$&high td=7u rise=1
 
-* en rising together with a phase
-meas tran wake_cath_s trig v(en) val=$&half rise=2 targ v(b0)   val=$&half td=9u rise=1
-meas tran wake_anod_s trig v(en) val=$&half rise=3 targ v(arel) val=$&half rise=2
-meas tran gap_wake_s  trig v(steer) val=$&half td=12u rise=1 targ v(aweak) val=$&half rise=2
+* en together with anod
+meas tran wake_anod_s trig v(xstage.anod_h) val=$&half rise=2 targ v(xstage.arel) val=$&half rise=2
 
-let eq_cath_ns       = eq_cath_s * 1e9
-let eq_anod_ns       = eq_anod_s * 1e9
-let start_cath_ns    = start_cath_s * 1e9
-let start_anod_ns    = start_anod_s * 1e9
-let stop_cath_ns     = stop_cath_s * 1e9
-let stop_anod_ns     = stop_anod_s * 1e9
-let start_match_ns   = abs(start_cath_s - start_anod_s) * 1e9
-let stop_match_ns    = abs(stop_cath_s - stop_anod_s) * 1e9
-let gap_dacoff_ns    = gap_dacoff_s * 1e9
-let gap_steer_ns     = gap_steer_s * 1e9
-let gap_dacon_ns     = gap_dacon_s * 1e9
-let gap_release_ns   = gap_release_s * 1e9
-let gap_return_ns    = gap_return_s * 1e9
-let gap_cross_ns     = gap_cross_s * 1e9
-let gap_arel_ns      = gap_arel_s * 1e9
-let gap_hold_ns      = gap_hold_s * 1e9
-let wake_cath_ns     = wake_cath_s * 1e9
-let wake_anod_ns     = wake_anod_s * 1e9
-let gap_wake_ns      = gap_wake_s * 1e9
-let sleep_idd_na     = -sleep_idd_a * 1e9
-let sleep_iccd_na    = -sleep_iccd_a * 1e9
-echo "eq_cath_ns = $&eq_cath_ns"
-echo "eq_anod_ns = $&eq_anod_ns"
-echo "start_cath_ns = $&start_cath_ns"
-echo "start_anod_ns = $&start_anod_ns"
-echo "stop_cath_ns = $&stop_cath_ns"
-echo "stop_anod_ns = $&stop_anod_ns"
-echo "start_match_ns = $&start_match_ns"
-echo "stop_match_ns = $&stop_match_ns"
-echo "gap_dacoff_ns = $&gap_dacoff_ns"
-echo "gap_steer_ns = $&gap_steer_ns"
-echo "gap_dacon_ns = $&gap_dacon_ns"
-echo "gap_release_ns = $&gap_release_ns"
-echo "gap_return_ns = $&gap_return_ns"
-echo "gap_cross_ns = $&gap_cross_ns"
-echo "gap_arel_ns = $&gap_arel_ns"
-echo "gap_hold_ns = $&gap_hold_ns"
-echo "wake_cath_ns = $&wake_cath_ns"
-echo "wake_anod_ns = $&wake_anod_ns"
-echo "gap_wake_ns = $&gap_wake_ns"
-echo "sleep_idd_na = $&sleep_idd_na"
-echo "sleep_iccd_na = $&sleep_iccd_na"
+* largest output current
+meas tran imax max i(vout) from=2u to=10u
+meas tran imin min i(vout) from=2u to=10u
+
+let down = vector(5)
+let down[0] = down0
+let down[1] = down1
+let down[2] = down2
+let down[3] = down3
+let down[4] = down4
+let ends = vector(5)
+let ends[0] = end0
+let ends[1] = end1
+let ends[2] = end2
+let ends[3] = end3
+let ends[4] = end4
+let edges = vector(8)
+let edges[0] = cmain_rise_s
+let edges[1] = cmain_fall_s
+let edges[2] = cmainb_rise_s
+let edges[3] = cmainb_fall_s
+let edges[4] = amain_rise_s
+let edges[5] = amain_fall_s
+let edges[6] = amainb_rise_s
+let edges[7] = amainb_fall_s
+
+let margin_dacoff_ns  = (steer_open - vecmax(down)) * 1e9
+let margin_release_ns = (cmain_open - vecmax(ends)) * 1e9
+let eq_cath_ns        = eq_cath_s * 1e9
+let eq_anod_ns        = eq_anod_s * 1e9
+let start_cath_ns     = start_cath_s * 1e9
+let start_anod_ns     = start_anod_s * 1e9
+let stop_cath_ns      = stop_cath_s * 1e9
+let stop_anod_ns      = stop_anod_s * 1e9
+let start_match_ns    = abs(start_cath_s - start_anod_s) * 1e9
+let gap_dacon_ns      = gap_dacon_s * 1e9
+let gap_return_ns     = gap_return_s * 1e9
+let gap_cross_ns      = gap_cross_s * 1e9
+let gap_arel_ns       = gap_arel_s * 1e9
+let gap_hold_ns       = gap_hold_s * 1e9
+let wake_anod_ns      = wake_anod_s * 1e9
+let cmain_rise_ns     = cmain_rise_s * 1e9
+let cmain_fall_ns     = cmain_fall_s * 1e9
+let cmainb_rise_ns    = cmainb_rise_s * 1e9
+let cmainb_fall_ns    = cmainb_fall_s * 1e9
+let amain_rise_ns     = amain_rise_s * 1e9
+let amain_fall_ns     = amain_fall_s * 1e9
+let amainb_rise_ns    = amainb_rise_s * 1e9
+let amainb_fall_ns    = amainb_fall_s * 1e9
+let edge_min_ns       = vecmin(edges) * 1e9
+let edge_max_ns       = vecmax(edges) * 1e9
+let peak_ua           = abs(imax) * 1e6
+if abs(imin) > abs(imax)
+  let peak_ua = abs(imin) * 1e6
+end
+print margin_dacoff_ns margin_release_ns eq_cath_ns eq_anod_ns
+print start_cath_ns start_anod_ns stop_cath_ns stop_anod_ns start_match_ns
+print gap_dacon_ns gap_return_ns gap_cross_ns gap_arel_ns gap_hold_ns
+print wake_anod_ns
+print cmain_rise_ns cmain_fall_ns cmainb_rise_ns cmainb_fall_ns
+print amain_rise_ns amain_fall_ns amainb_rise_ns amainb_fall_ns
+print edge_min_ns edge_max_ns peak_ua
 .endc
-
 .end

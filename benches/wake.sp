@@ -55,6 +55,14 @@ let settle_us = settle_cath_us
 if settle_anod_us > settle_cath_us
   let settle_us = settle_anod_us
 end
-print settle_cath_us settle_anod_us settle_us
+
+* largest output current, both phases
+meas tran imax max i(vout) from=2u to=80u
+meas tran imin min i(vout) from=2u to=80u
+let peak_ua = abs(imax) * 1e6
+if abs(imin) > abs(imax)
+  let peak_ua = abs(imin) * 1e6
+end
+print settle_cath_us settle_anod_us settle_us peak_ua
 .endc
 .end

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * opastim_cbias.sp               reference switch, cascode biases, sleep clamps
 * ---------------------------------------------------------------------------
-.subckt opastim_cbias iref en enb vbn vcn vpc vdd vss
+.subckt opastim_cbias iref en enb vbn vcn vpc ready vdd vss
 
 * reference switch, iref reaches the core's diode only when awake
 xrefn iref en  vbn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,6 +31,34 @@ xvpc vpc vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.7 ad=0.29 as=0.29 pd=2
 * decoupling; vpc absorbs the charge of the switched anodic cascode gate
 xdecn vcn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xdecp vdd vpc sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------------------
+* Bias ready
+* ---------------------------------------------------------------------------
+* Each sense device is a copy of its bias diode and works against 1.5 LSB,
+* three quarters of the diode's own current, so it switches only once its
+* bias line is close to its final value at every corner. Both sense nodes
+* are reset to not ready in sleep.
+
+* vcn up: vcnlow falls once a copy of xndiode sinks more than 1.5 LSB
+xvcnsense vcnlow vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvcnref   vcnlow vpb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xvcnreset vcnlow en  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vpc down: vpcdown rises once a copy of xvpc sources more than 1.5 LSB
+xvpcsense vpcdown vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvpcref   vpcdown vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xvpcreset vpcdown enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready = vcn up and vpc down
+xvcnupn   vcnup    vcnlow  vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcnupp   vcnup    vcnlow  vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybna readyb   vcnup   readyb_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybnb readyb_1 vpcdown vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybpa readyb   vcnup   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybpb readyb   vpcdown vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadyn   ready    readyb  vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyp   ready    readyb  vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------------------
 * Sleep clamps

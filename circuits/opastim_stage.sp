@@ -17,10 +17,11 @@ xshift_c4   code4 code4_h code4_hb vccd vdd vss opastim_lshift
 * edge order
 xdriver en_h cath_h anod_h code0_h code1_h code2_h code3_h code4_h
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
-+ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 vdd vss opastim_driver
++ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb vdd vss
++ opastim_driver
 
 * biases
-xcbias iref en_h en_hb vbn vcn vpc vdd vss opastim_cbias
+xcbias iref awake awakeb vbn vcn vpc ready vdd vss opastim_cbias
 
 * output stage
 xcore out vbn vcn vpc en_h b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
