@@ -136,7 +136,6 @@ let start_cath_ns     = start_cath_s * 1e9
 let start_anod_ns     = start_anod_s * 1e9
 let stop_cath_ns      = stop_cath_s * 1e9
 let stop_anod_ns      = stop_anod_s * 1e9
-let start_match_ns    = abs(start_cath_s - start_anod_s) * 1e9
 let gap_dacon_ns      = gap_dacon_s * 1e9
 let gap_return_ns     = gap_return_s * 1e9
 let gap_cross_ns      = gap_cross_s * 1e9
@@ -158,7 +157,7 @@ if abs(imin) > abs(imax)
   let peak_ua = abs(imin) * 1e6
 end
 print margin_dacoff_ns margin_release_ns eq_cath_ns eq_anod_ns
-print start_cath_ns start_anod_ns stop_cath_ns stop_anod_ns start_match_ns
+print start_cath_ns start_anod_ns stop_cath_ns stop_anod_ns
 print gap_dacon_ns gap_return_ns gap_cross_ns gap_arel_ns gap_hold_ns
 print wake_anod_ns
 print cmain_rise_ns cmain_fall_ns cmainb_rise_ns cmainb_fall_ns

@@ -73,10 +73,12 @@ xcweakb     cweakon          cweakb          vdd vss opastim_inv
 xcweak      cweakb           cweak           vdd vss opastim_inv
 
 * equalisation delay, res_high_po as in the weak switch
-* 400 um and 22 x 22 um give about 295 ns typical and 345 ns slow. The
-* extra 12 um match the anodic start, which also waits for the main
-* switches' slow edges at the phase change.
-xcweakdelay cweak            cweakdelay      vdd vss opastim_delay length=412 side=22
+* 470 um and 22 x 22 um, about 340 ns typical. The anodic copy is 400 um.
+* The cathodic current ends on the bit filter's RC tail, about 20 ns of full
+* current longer than the anodic end, and rises faster than the anodic
+* cascode release, so the cathodic start is held back by the difference
+* and both phases of a one-cycle pulse carry the same charge.
+xcweakdelay cweak            cweakdelay      vdd vss opastim_delay length=470 side=22
 
 * main
 xcweakset   cweaksetb        cweakset        vdd vss opastim_inv
@@ -102,7 +104,8 @@ xaweakon    aweaksetb aweakholdb aweakon     vdd vss opastim_nand2
 xaweakb     aweakon          aweakb          vdd vss opastim_inv
 xaweak      aweakb           aweak           vdd vss opastim_inv
 
-* equalisation delay, a copy of the cathodic one
+* equalisation delay, 400 um and 22 x 22 um: about 295 ns typical and
+* 345 ns slow
 xaweakdelay aweak            aweakdelay      vdd vss opastim_delay length=400 side=22
 
 * main
