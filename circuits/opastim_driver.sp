@@ -87,7 +87,7 @@ xcmainholdb cmain bitson     cmainholdb      vdd vss opastim_nand2
 xcmainon    cmainsetb cmainholdb cmainon     vdd vss opastim_nand2 wn=4 wp=4
 xcmainoff   cmainon          cmainoff        vdd vss opastim_inv wn=2 wp=4
 
-* main gates, edges of several ns into 60 fF and 150 fF
+* main gates, 6 to 8 ns from 10 to 90 % on the switch gates of today
 xcmain      cmainoff         cmain           vdd vss opastim_slowinv length=75
 xcmainb     cmainon          cmainb          vdd vss opastim_slowinv length=80
 
@@ -127,7 +127,7 @@ xarel       arelb            arel            vdd vss opastim_inv wn=1.5 wp=3
 
 * hold after release
 * The mirror's output cascode turns off over tens of ns after arel falls.
-* amain stays closed 30 to 45 ns longer, so the current stops through it
+* amain stays closed 40 to 52 ns longer, so the current stops through it
 * instead of being cut by the switch, whose charge would add to it.
 xarelgone   arelb            arelgone        vdd vss opastim_delay length=200 side=10
 xarelheld   arelgone         arelheld        vdd vss opastim_inv
@@ -153,9 +153,9 @@ xidleonb    cathodicb steer copen idleonb    vdd vss opastim_nand3
 xdacwanted  cathonb idleonb  dacwanted       vdd vss opastim_nand2
 
 * bias settled
-* vbn and vcn overshoot on their way up after en and settle within about
-* 100 ns of ready, so ready is taken after 200 um and 22 x 22 um, about
-* 150 ns.
+* vbn and vcn overshoot on their way up after en (vcn to 1.7 V against
+* 1.33 V at typical) and ready can rise during the overshoot, so it is taken
+* after 200 um and 22 x 22 um, about 150 ns.
 xsettled    ready            settled         vdd vss opastim_delay length=200 side=22
 xdaconb     en settled dacwanted daconb      vdd vss opastim_nand3 wn=4 wp=2
 xdacon      daconb           dacon           vdd vss opastim_inv wn=2 wp=4
