@@ -141,3 +141,22 @@ is not built yet and is listed in ``signoff/pending``.
        ``balance_duration1`` at every corner. Both miss their 1 % limit
        and stand on the pending list, for causes other than the gate
        charge (see the failure notes).
+
+2. Findings on the first cut
+============================
+
+The first transistor-level cut was read as a netlist and run, and the plan
+for the drawn core was read against it. Rows 15 to 21 come from the first
+cut, rows 22 to 25 from the plan for the drawn core. Finding 26 belongs to
+the channel's model and is entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+@@FINDINGS@@

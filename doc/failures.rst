@@ -90,18 +90,24 @@ percent of its drain current at 2 V and more across it, at the fast corner
 and 70 C. The PMOS mirror that feeds the ``vcn`` diode (W=8 L=2) sat there.
 It is now W=16 L=4.
 
-9. Current overshoot when a phase is requested with enable (open)
-=================================================================
+9. Current overshoot when a phase is requested with enable
+==========================================================
 
-When ``en`` rises together with ``cath`` or ``anod``, the DAC turns on about
-300 ns later, while ``vcn`` is still rising from its sleep clamp. The
-reference cascode is then off, ``iref`` lifts ``vbn`` to 1.3 V, and the
-output reaches 306 uA cathodic and 149 uA anodic for about 50 ns (``wake``
-bench with the output held, typical). The sequencer always spends one
-3.2 us Wake cycle before a phase, so the whole channel does not show it,
-and no row measures it. Cutting the ``vcn`` decoupling from 1 pF to
-0.25 pF brought the cathodic peak from 347 uA to 306 uA. A fix that holds
-the DAC until the cascode bias is up is still to be designed.
+When ``en`` rises together with ``cath`` or ``anod``, the DAC turned on
+about 300 ns later, while ``vcn`` was still rising from its sleep clamp.
+The reference cascode was then off, ``iref`` lifted ``vbn`` to 1.3 V, and
+the output reached 306 uA cathodic and 149 uA anodic for about 50 ns
+(``wake`` bench with the output held, typical). The sequencer's Wake cycle
+hid it from the whole channel.
+
+Fix: the cascode bias senses ``vcn`` and ``vpc`` against copies of their
+own diodes, and the driver steers the DAC to ``xn`` only once that sense
+says ready. A first version took ``ready`` as it came, but ``vcn``
+overshoots to 1.69 V (1.33 V final) on its way up, so ``ready`` rose early
+and the peak was still 123 uA. ``ready`` now passes a 150 ns RC delay of
+poly resistor and MIM. The largest output current of the ``wake`` bench is
+105.7 uA at typical and 119.6 uA at fast, and it is the row
+``wake_peak``.
 
 10. Mirror ratio moves with the current level (open)
 ====================================================
@@ -116,8 +122,8 @@ mirror built from one device size throughout is the likely fix, and it is
 still to be designed. The row ``balance_amplitude1`` stays on the pending
 list until then.
 
-11. One-cycle pulse unbalanced at the fast corner (open)
-========================================================
+11. One-cycle pulse unbalanced at the fast corner
+=================================================
 
 At code 31 and one 3.2 us cycle the net charge is 1.42 % of the phase at
 the fast corner, against 0.09 % at typical (``balance`` bench, whole sign-off
@@ -125,5 +131,48 @@ run). At fast the anodic current reaches half scale 19 ns later after its
 phase edge than the cathodic one does, because the output cascode's gate is
 released through a deliberately slow 0.5/4 switch while the DAC ramps
 through a poly resistor and MIM capacitor, and the two do not track over
-the corners. The mirror ratio at trim code 8 is also 0.995 there. Making
-both ramps from the same resistor and capacitor types is the likely fix.
+the corners. The mirror ratio at trim code 8 is also 0.995 there.
+
+Fix: once the driver held ``cmain`` closed until the filtered steering
+lines were seen off (finding 15), the cathodic current ended on the
+filter's RC tail, half of it 24 ns after ``cath`` fell against 3 ns at the
+anodic end, and the figure went to 1.57 % at typical. The cathodic
+equalisation delay now has 470 um of poly resistor against 400 um for the
+anodic one, so both currents start and stop on matched delays, and the
+output cascode's gate moves through the bit filter's poly resistor and MIM
+(``balance`` bench; figures in the README).
+
+12. Switch charge at the phase edges at code 1
+==============================================
+
+At code 1 the output current is 3.2 uA, and the edges of the first cut
+stood out well above it: 36.5 uA where ``cmain`` opened at the cathodic
+end and 37.5 uA where ``amain`` opened at the anodic end (``glitch`` bench,
+fast). Both gates moved in about 0.5 ns, the PMOS half turned off first,
+and it was twice as wide as the NMOS half (40 against 20 um), so its
+overlap and channel charge reached the output uncancelled. At the
+cathodic end the DAC was also still on when ``cmain`` opened (finding 15).
+
+Fix: the main switches have equal 30/0.5 halves, whose charges are close
+in size and of opposite sign near ``vret``, and the driver moves their
+gates over several ns. The largest edge current at code 1 became 12.0 uA
+at fast and 8.3 uA at typical, the cathodic start's equalisation through
+the weak switch now being the largest (``glitch`` bench).
+
+13. Spike when enable falls during a cathodic phase
+===================================================
+
+When ``en`` fell while the DAC still ran, the sleep clamps pulled ``vbn``
+and ``vcn`` down under the running units, and their gate-drain overlaps
+coupled 120.7 uA into the output (``wake`` bench, typical). A slower
+``vcn`` clamp made it 167 uA.
+
+Fix: the driver keeps the cascode bias awake (``awake``) until the DAC is
+seen off at its filtered lines, and only then may the clamps close.
+
+14. Wake bench time step
+========================
+
+With a 5 ns maximum step the DAC's turn-on read 124.0 uA at fast, against
+117.1 uA with 1 ns and with 0.5 ns steps. The ``wake`` bench now runs with
+1 ns steps, at about 1 min 45 s of CPU a corner.
