@@ -51,6 +51,10 @@ vprobe out probe 0
 relec probe electrode 4k
 celec electrode vret 25n
 
+* The driver's edge delays are slow RC ramps sensed by gates. At the
+* default tolerance their crossings moved by up to 17 ns, which is 0.6 % of a
+* one-cycle pulse.
+.options reltol=1e-4
 .tran 20n 245u 0 100n
 .save i(vprobe)
 

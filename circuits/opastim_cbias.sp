@@ -22,11 +22,12 @@ xndiode vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=6 ad=0.87 as=0.87 pd=
 * ---------------------------------------------------------------------------
 * PMOS cascode bias vpc
 * ---------------------------------------------------------------------------
-* W=1 L=1.7 at 2 LSB: Vsg near 1.5 V, which leaves the mirror sources
-* about 0.4 V of Vsd.
+* W=1 L=1.2 at 2 LSB: Vsg near 1.57 V, which leaves the mirror sources
+* 0.40 to 0.49 V of Vsd. More Vsd fed a larger charge from the mirror's
+* source node into the electrode when the output cascode is released.
 xsink2 vpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink3 vpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xvpc vpc vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvpc vpc vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling; vpc absorbs the charge of the switched anodic cascode gate
 xdecn vcn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
