@@ -94,6 +94,7 @@ proc netlist_text {title} {
 
 .param rtester=$held_ohm
 .param $trim
+.param upper_bits=1
 
 * Supplies
 vvdd  vdd  0 pwl(0 0 1u {vdd})
@@ -111,16 +112,18 @@ relectrode out electrode 4k
 celectrode electrode vret 25n
 rtester    out vret {rtester}
 
-* Sequence at code 31, vccd level through 2 kOhm with 1 ns edges
+* Sequence at code 31, or code 1 with upper_bits=0, vccd level through
+* 2 kOhm with 1 ns edges
 $sequence
-ren    en_source   en    2k
-rcath  cath_source cath  2k
-ranod  anod_source anod  2k
-rcode0 en_source   code0 2k
-rcode1 en_source   code1 2k
-rcode2 en_source   code2 2k
-rcode3 en_source   code3 2k
-rcode4 en_source   code4 2k
+eupper upper_source 0 en_source 0 {upper_bits}
+ren    en_source    en    2k
+rcath  cath_source  cath  2k
+ranod  anod_source  anod  2k
+rcode0 en_source    code0 2k
+rcode1 upper_source code1 2k
+rcode2 upper_source code2 2k
+rcode3 upper_source code3 2k
+rcode4 upper_source code4 2k
 
 * Trim pins, vdd level through 10 kOhm
 etrim0 trim0_source 0 vdd 0 {trim0}
@@ -213,25 +216,31 @@ if {[catch {trim::code_from_file $trim_input} code]} {
 # ---------------------------------------------------------------------------
 # Repeat, then untrimmed and trimmed pulses into the electrode
 # ---------------------------------------------------------------------------
+# The last pulse runs at code 1 with the trim code found at code 31, where
+# the mirror works in weak inversion and its threshold mismatch shows.
 
 set control [join [list \
     [transient] [current_measures _repeat] \
     "alterparam rtester=$released_ohm" reset \
     [transient] [charge_measures _untrimmed] \
     {*}[lmap setting [trim_bits $code] {string cat "alterparam " $setting}] reset \
-    [transient] [charge_measures _trimmed]] \n]
-set deck [write_deck pulses "trim bench: repeat, untrimmed and trimmed pulses" $control]
+    [transient] [charge_measures _trimmed] \
+    "alterparam upper_bits=0" reset \
+    [transient] [charge_measures _small]] \n]
+set deck [write_deck pulses "trim bench: repeat, untrimmed, trimmed and code-1 pulses" $control]
 set log [simulate $deck]
 
 lassign [phase_pair $log i_cathodic_repeat i_anodic_repeat] cathodic_repeat anodic_repeat
 lassign [phase_pair $log q_cathodic_untrimmed q_anodic_untrimmed] q_cathodic_untrimmed q_anodic_untrimmed
 lassign [phase_pair $log q_cathodic_trimmed q_anodic_trimmed] q_cathodic_trimmed q_anodic_trimmed
+lassign [phase_pair $log q_cathodic_small q_anodic_small] q_cathodic_small q_anodic_small
 
 if {[catch {
     set repeat [expr {max([measure::check_repeat i_cathodic $i_cathodic $cathodic_repeat],
                           [measure::check_repeat i_anodic $i_anodic $anodic_repeat])}]
     set untrimmed [measure::imbalance_pct $q_cathodic_untrimmed $q_anodic_untrimmed]
     set balance [measure::imbalance_pct $q_cathodic_trimmed $q_anodic_trimmed]
+    set amplitude1 [measure::imbalance_pct $q_cathodic_small $q_anodic_small]
 } message]} {
     fail $message
 }
@@ -240,3 +249,4 @@ puts "trim_code = $code"
 puts "repeat_pct = [format %.6g $repeat]"
 puts "untrimmed_pct = [format %.6g $untrimmed]"
 puts "balance_pct = [format %.6g $balance]"
+puts "amplitude1_pct = [format %.6g $amplitude1]"
