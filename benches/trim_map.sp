@@ -10,9 +10,9 @@ vdd  vdd  0 pwl 0 0 1u {vdd}
 vccd vccd 0 pwl 0 0 1u {vccd}
 xbias iref vdd 0 opastim_bias
 
-* anodic phase at code 31 from 8.2 us, after one wake cycle
-ven   en_s   0 pwl 0 0 5u 0 5.001u {vccd}
-vanod anod_s 0 pwl 0 0 8.2u 0 8.201u {vccd}
+* anodic phase at code 31 from 6.7 us, after one wake cycle
+ven   en_s   0 pwl 0 0 3.5u 0 3.501u {vccd}
+vanod anod_s 0 pwl 0 0 6.7u 0 6.701u {vccd}
 vcode code_s 0 {vccd}
 ren   en_s   en   2k
 rcath 0      cath 2k
@@ -23,22 +23,22 @@ rc2 code_s code2 2k
 rc3 code_s code3 2k
 rc4 code_s code4 2k
 
-* trim pins step through codes 0 to 15, one 2 us window each from 10 us
-vtrim0 trim0_s 0 pwl 0 0 12u 0 12.001u {vdd} 14u {vdd}
-+ 14.001u 0 16u 0 16.001u {vdd} 18u {vdd}
-+ 18.001u 0 20u 0 20.001u {vdd} 22u {vdd}
-+ 22.001u 0 24u 0 24.001u {vdd} 26u {vdd}
-+ 26.001u 0 28u 0 28.001u {vdd} 30u {vdd}
-+ 30.001u 0 32u 0 32.001u {vdd} 34u {vdd}
-+ 34.001u 0 36u 0 36.001u {vdd} 38u {vdd}
-+ 38.001u 0 40u 0 40.001u {vdd}
-vtrim1 trim1_s 0 pwl 0 0 14u 0 14.001u {vdd} 18u {vdd}
-+ 18.001u 0 22u 0 22.001u {vdd} 26u {vdd}
-+ 26.001u 0 30u 0 30.001u {vdd} 34u {vdd}
-+ 34.001u 0 38u 0 38.001u {vdd}
-vtrim2 trim2_s 0 pwl 0 0 18u 0 18.001u {vdd} 26u {vdd}
-+ 26.001u 0 34u 0 34.001u {vdd}
-vtrim3 trim3_s 0 pwl 0 0 26u 0 26.001u {vdd}
+* trim pins step through codes 0 to 15, one 1.6 us window each from 8 us
+vtrim0 trim0_s 0 pwl 0 0 9.6u 0 9.601u {vdd} 11.2u {vdd}
++ 11.201u 0 12.8u 0 12.801u {vdd} 14.4u {vdd}
++ 14.401u 0 16u 0 16.001u {vdd} 17.6u {vdd}
++ 17.601u 0 19.2u 0 19.201u {vdd} 20.8u {vdd}
++ 20.801u 0 22.4u 0 22.401u {vdd} 24u {vdd}
++ 24.001u 0 25.6u 0 25.601u {vdd} 27.2u {vdd}
++ 27.201u 0 28.8u 0 28.801u {vdd} 30.4u {vdd}
++ 30.401u 0 32u 0 32.001u {vdd}
+vtrim1 trim1_s 0 pwl 0 0 11.2u 0 11.201u {vdd} 14.4u {vdd}
++ 14.401u 0 17.6u 0 17.601u {vdd} 20.8u {vdd}
++ 20.801u 0 24u 0 24.001u {vdd} 27.2u {vdd}
++ 27.201u 0 30.4u 0 30.401u {vdd}
+vtrim2 trim2_s 0 pwl 0 0 14.4u 0 14.401u {vdd} 20.8u {vdd}
++ 20.801u 0 27.2u 0 27.201u {vdd}
+vtrim3 trim3_s 0 pwl 0 0 20.8u 0 20.801u {vdd}
 rt0 trim0_s trim0 10k
 rt1 trim1_s trim1 10k
 rt2 trim2_s trim2 10k
@@ -51,29 +51,29 @@ xstage out iref en cath anod code0 code1 code2 code3 code4
 vret vret 0 {vdd/2}
 vout out vret 0
 
-.tran 10n 42u 0 200n
+.tran 10n 33.6u 0 200n
 .save i(vout)
 
 .control
 run
 
-* average current over the last 1.2 us of each window
-meas tran i0  avg i(vout) from=10.8u  to=12u
-meas tran i1  avg i(vout) from=12.8u  to=14u
-meas tran i2  avg i(vout) from=14.8u  to=16u
-meas tran i3  avg i(vout) from=16.8u  to=18u
-meas tran i4  avg i(vout) from=18.8u  to=20u
-meas tran i5  avg i(vout) from=20.8u  to=22u
-meas tran i6  avg i(vout) from=22.8u  to=24u
-meas tran i7  avg i(vout) from=24.8u  to=26u
-meas tran i8  avg i(vout) from=26.8u  to=28u
-meas tran i9  avg i(vout) from=28.8u  to=30u
-meas tran i10 avg i(vout) from=30.8u  to=32u
-meas tran i11 avg i(vout) from=32.8u  to=34u
-meas tran i12 avg i(vout) from=34.8u  to=36u
-meas tran i13 avg i(vout) from=36.8u  to=38u
-meas tran i14 avg i(vout) from=38.8u  to=40u
-meas tran i15 avg i(vout) from=40.8u  to=42u
+* average current over the last 1 us of each window
+meas tran i0  avg i(vout) from=8.6u   to=9.6u
+meas tran i1  avg i(vout) from=10.2u  to=11.2u
+meas tran i2  avg i(vout) from=11.8u  to=12.8u
+meas tran i3  avg i(vout) from=13.4u  to=14.4u
+meas tran i4  avg i(vout) from=15u    to=16u
+meas tran i5  avg i(vout) from=16.6u  to=17.6u
+meas tran i6  avg i(vout) from=18.2u  to=19.2u
+meas tran i7  avg i(vout) from=19.8u  to=20.8u
+meas tran i8  avg i(vout) from=21.4u  to=22.4u
+meas tran i9  avg i(vout) from=23u    to=24u
+meas tran i10 avg i(vout) from=24.6u  to=25.6u
+meas tran i11 avg i(vout) from=26.2u  to=27.2u
+meas tran i12 avg i(vout) from=27.8u  to=28.8u
+meas tran i13 avg i(vout) from=29.4u  to=30.4u
+meas tran i14 avg i(vout) from=31u    to=32u
+meas tran i15 avg i(vout) from=32.6u  to=33.6u
 
 * deviation of each code's ratio to code 8 from 0.94 + 0.0075 code
 let current = vector(16)
