@@ -1,0 +1,106 @@
+opastim trim map bench
+* ---------------------------------------------------------------------------
+* trim_map.sp                    mirror ratio of every trim code, one run
+* ---------------------------------------------------------------------------
+.include ../circuits/opastim_stage.sp
+.param vdd=3.3 vccd=1.8
+
+* supplies and bias
+vdd  vdd  0 pwl 0 0 1u {vdd}
+vccd vccd 0 pwl 0 0 1u {vccd}
+xbias iref vdd 0 opastim_bias
+
+* anodic phase at code 31 from 6.7 us, after one wake cycle
+ven   en_s   0 pwl 0 0 3.5u 0 3.501u {vccd}
+vanod anod_s 0 pwl 0 0 6.7u 0 6.701u {vccd}
+vcode code_s 0 {vccd}
+ren   en_s   en   2k
+rcath 0      cath 2k
+ranod anod_s anod 2k
+rc0 code_s code0 2k
+rc1 code_s code1 2k
+rc2 code_s code2 2k
+rc3 code_s code3 2k
+rc4 code_s code4 2k
+
+* trim pins step through codes 0 to 15, one 1.6 us window each from 8 us
+vtrim0 trim0_s 0 pwl 0 0 9.6u 0 9.601u {vdd} 11.2u {vdd}
++ 11.201u 0 12.8u 0 12.801u {vdd} 14.4u {vdd}
++ 14.401u 0 16u 0 16.001u {vdd} 17.6u {vdd}
++ 17.601u 0 19.2u 0 19.201u {vdd} 20.8u {vdd}
++ 20.801u 0 22.4u 0 22.401u {vdd} 24u {vdd}
++ 24.001u 0 25.6u 0 25.601u {vdd} 27.2u {vdd}
++ 27.201u 0 28.8u 0 28.801u {vdd} 30.4u {vdd}
++ 30.401u 0 32u 0 32.001u {vdd}
+vtrim1 trim1_s 0 pwl 0 0 11.2u 0 11.201u {vdd} 14.4u {vdd}
++ 14.401u 0 17.6u 0 17.601u {vdd} 20.8u {vdd}
++ 20.801u 0 24u 0 24.001u {vdd} 27.2u {vdd}
++ 27.201u 0 30.4u 0 30.401u {vdd}
+vtrim2 trim2_s 0 pwl 0 0 14.4u 0 14.401u {vdd} 20.8u {vdd}
++ 20.801u 0 27.2u 0 27.201u {vdd}
+vtrim3 trim3_s 0 pwl 0 0 20.8u 0 20.801u {vdd}
+rt0 trim0_s trim0 10k
+rt1 trim1_s trim1 10k
+rt2 trim2_s trim2 10k
+rt3 trim3_s trim3 10k
+
+xstage out iref en cath anod code0 code1 code2 code3 code4
++ trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
+
+* tester holds the output at vret
+vret vret 0 {vdd/2}
+vout out vret 0
+
+.tran 10n 33.6u 0 200n
+.save i(vout)
+
+.control
+run
+
+* average current over the last 1 us of each window
+meas tran i0  avg i(vout) from=8.6u   to=9.6u
+meas tran i1  avg i(vout) from=10.2u  to=11.2u
+meas tran i2  avg i(vout) from=11.8u  to=12.8u
+meas tran i3  avg i(vout) from=13.4u  to=14.4u
+meas tran i4  avg i(vout) from=15u    to=16u
+meas tran i5  avg i(vout) from=16.6u  to=17.6u
+meas tran i6  avg i(vout) from=18.2u  to=19.2u
+meas tran i7  avg i(vout) from=19.8u  to=20.8u
+meas tran i8  avg i(vout) from=21.4u  to=22.4u
+meas tran i9  avg i(vout) from=23u    to=24u
+meas tran i10 avg i(vout) from=24.6u  to=25.6u
+meas tran i11 avg i(vout) from=26.2u  to=27.2u
+meas tran i12 avg i(vout) from=27.8u  to=28.8u
+meas tran i13 avg i(vout) from=29.4u  to=30.4u
+meas tran i14 avg i(vout) from=31u    to=32u
+meas tran i15 avg i(vout) from=32.6u  to=33.6u
+
+* deviation of each code's ratio to code 8 from 0.94 + 0.0075 code
+let current = vector(16)
+let current[0]  = i0
+let current[1]  = i1
+let current[2]  = i2
+let current[3]  = i3
+let current[4]  = i4
+let current[5]  = i5
+let current[6]  = i6
+let current[7]  = i7
+let current[8]  = i8
+let current[9]  = i9
+let current[10] = i10
+let current[11] = i11
+let current[12] = i12
+let current[13] = i13
+let current[14] = i14
+let current[15] = i15
+let code = vector(16)
+let deviation = 100 * (current / current[8] / (0.94 + 0.0075 * code) - 1)
+let map_error_pct = vecmax(abs(deviation))
+let step_pct = 100 * (current[15] - current[0]) / current[8] / 15
+let code0_pct = deviation[0]
+let code7_pct = deviation[7]
+let code15_pct = deviation[15]
+let full_scale_ua = current[8] * 1e6
+print full_scale_ua step_pct code0_pct code7_pct code15_pct map_error_pct
+.endc
+.end
