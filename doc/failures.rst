@@ -109,18 +109,20 @@ poly resistor and MIM. The largest output current of the ``wake`` bench is
 105.7 uA at typical and 119.6 uA at fast, and it is the row
 ``wake_peak``.
 
-10. Mirror ratio moves with the current level (open)
-====================================================
+10. Mirror ratio moves with the current level
+=============================================
 
-At code 1 (3.2 uA) the anodic charge of a 31-cycle pulse exceeds the
+At code 1 (3.2 uA) the anodic charge of a 31-cycle pulse exceeded the
 cathodic one by 5.8 % at trim code 8 (``balance`` bench, typical), against
-0.2 % at code 31. The mirror's fixed part and its trim segments are of
+0.2 % at code 31. The mirror's fixed part and its trim segments were of
 different sizes (20/1, 9.4/1 and 1.7/2), so their threshold voltages
-differ, and at 3 uA the mirror runs in weak inversion, where that
-difference counts exponentially. The map was set at full scale only. A
-mirror built from one device size throughout is the likely fix, and it is
-still to be designed. The row ``balance_amplitude1`` stays on the pending
-list until then.
+differed, and at 3 uA the mirror runs in weak inversion, where that
+difference counts exponentially. The map was set at full scale only.
+
+Fix: every current source of the mirror is one W=8 L=3.5 unit, and the
+fractions are stacks of four units in series (note 15). The figure is now
+0.055 % at typical, 0.083 % at slow and 0.051 % at fast (``balance``
+bench, nominal, before the driver was merged).
 
 11. One-cycle pulse unbalanced at the fast corner
 =================================================
@@ -176,3 +178,39 @@ seen off at its filtered lines, and only then may the clamps close.
 With a 5 ns maximum step the DAC's turn-on read 124.0 uA at fast, against
 117.1 uA with 1 ns and with 0.5 ns steps. The ``wake`` bench now runs with
 1 ns steps, at about 1 min 45 s of CPU a corner.
+
+15. Stack share moves with the current level
+============================================
+
+A series stack of four mirror units carries 0.87 of a quarter unit at
+3.4 uA a unit but about 1.10 at 0.1 uA (DC sweep of unit candidates, L=3
+to 4), because of body effect and short-channel effects. Any difference
+in stack count between the input and the output then moves the mirror
+ratio by about 0.2 % a stack between code 31 and code 1.
+
+Fix: the input holds exactly the output's composition at trim code 8
+(27 units and 9 stacks), so the ratio there is 1 at every current level.
+L=3.5 keeps the stack share flat over the code-31 range of the corners and
+centres the trim step between slow and fast.
+
+16. Charge released at the anodic start
+=======================================
+
+While the output cascode is held off, the mirror's output node sits at
+``vdd``. At the release its charge (about 0.7 pF over 0.6 V at fast) adds
+to the output current, and with a faster ``vpco`` network the anodic peak
+reached 124 uA at fast against the 125 uA limit.
+
+Fix: ``vpc`` was raised (``xvpc`` L=1.2, its ready sense following), so
+the node swings only 0.40 to 0.49 V, and the ``vpco`` resistor was kept
+at 0.35 x 40 um. The peak was 122.0 uA at fast (``channel`` bench, before
+the driver was merged).
+
+17. RC ramps misread at the default tolerance
+=============================================
+
+The driver's equalisation delays are slow RC ramps sensed by gates. At
+ngspice's default tolerance and a 100 ns maximum step their crossings
+moved by up to 17 ns, so the one-cycle balance changed by 0.6 % with the
+time step alone. The ``balance`` deck now runs at ``reltol=1e-4``, where
+2 ns and 3 ns maximum steps agree.
