@@ -5,9 +5,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all proof unit signoff test clean
-all: cosim
+all: cosim layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # whole channel at the typical corner
 proof: cosim
@@ -18,7 +19,7 @@ unit:
 	tclsh tests/run.tcl
 
 # sign-off of every configuration, whole
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
