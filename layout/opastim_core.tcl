@@ -31,6 +31,30 @@ set steering_l  0.5
 set filter_r_l  100
 set filter_c_w  12
 
+set mirror_w        8
+set mirror_l        3
+set cascode_p_w     20
+set cascode_p_l     0.5
+set trim_n_w        1
+set trim_n_l        0.5
+set trim_p_w        2
+set trim_p_l        0.5
+set pass_p_w        1
+set pass_p_l        0.5
+set release_w       1
+set release_l       0.5
+set clamp_w         2
+set clamp_l         0.5
+
+# mirror composition: single units and stacks of four in series
+set mirror_in_units    27
+set mirror_in_stacks   9
+set mirror_out_units   27
+set mirror_out_stacks  1
+set mirror_trim_stacks {1 2 4 8}
+set mirror_cascodes    8
+set mirror_rows        9
+
 # Cells are saved next to the GDS. Old ones are removed first, because
 # load would read them back and the drawing would land on top of them.
 set out_dir  build/layout
@@ -146,6 +170,14 @@ mos_cell nweak     nfet $weak_n_w   $weak_n_l
 mos_cell pweak     pfet $weak_p_w   $weak_p_l
 mos_cell nsteer    nfet $steer_n_w  $steer_n_l
 mos_cell psteer    pfet $steer_p_w  $steer_p_l
+mos_cell punit     pfet $mirror_w   $mirror_l
+mos_cell pcascode  pfet $cascode_p_w $cascode_p_l
+mos_cell ntrim     nfet $trim_n_w   $trim_n_l
+mos_cell ptrim     pfet $trim_p_w   $trim_p_l
+mos_cell ppass     pfet $pass_p_w   $pass_p_l
+mos_cell nrelease  nfet $release_w  $release_l
+mos_cell prelease  pfet $release_w  $release_l
+mos_cell pclamp    pfet $clamp_w    $clamp_l
 res_cell rfilter   $filter_r_l
 res_cell rweak     $weak_r_l
 cap_cell cfilter   $filter_c_w
@@ -220,7 +252,8 @@ set bus_nets {
     b0 bb0 b1 bb1 b2 bb2 b3 bb3 b4 bb4
     steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb
     cwmid awmid
-    vpc vpco en arel arelb trim0 trim1 trim2 trim3
+    input output tg0 tg1 tg2 tg3 vpc vpco vprel en arel arelb
+    trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3
 }
 set port_nets {
     out vbn vcn vpc en b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
@@ -509,6 +542,7 @@ set resistors {rweak cwmid out rweak awmid out}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend resistors rfilter b$bit s$bit rfilter bb$bit sb$bit
 }
+lappend resistors rfilter vprel vpco
 set pins {}
 set x [expr {$block_x + 1.0}]
 set bottom [expr {$y + 1.0}]
@@ -543,7 +577,235 @@ foreach net {s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4} {
 set bar_y [expr {$yc - $half - 0.5}]
 rect m3 [expr {$trunk_x(vss) - $trunk_w(vss) / 2.0}] [expr {$bar_y - 0.6}] [expr {$x - $pitch + $half}] [expr {$bar_y + 0.6}]
 trunk_tap3 vss $bar_y
+
+# The output cascode gate's capacitor returns to vdd instead, through the
+# bottom plate's own metal 4 strip at the right.
+place cfilter $x $yc
+lappend pins [list [expr {$x - 0.73}] $yc m4 vpco]
+lappend pins [list [expr {$x + $filter_c_w / 2.0 + 0.67}] $yc m4 vdd]
 set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
+
+# ---------------------------------------------------------------------------
+# Mirror cascodes, trim gates and cascode gate switches
+# ---------------------------------------------------------------------------
+# input and output cascodes alternate along one row
+set devices {}
+for {set i 0} {$i < $mirror_cascodes} {incr i} {
+    lappend devices [list pcascode pfet $cascode_p_w $cascode_p_l input vpc vg]
+    lappend devices [list pcascode pfet $cascode_p_w $cascode_p_l output vpco xp]
+}
+lassign [device_row $y $devices] pins base right
+rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
+ntap_strip $block_x $right [expr {$y + 0.45}]
+rail vdd $block_x [expr {$y + 0.45}] 0.7
+set y [expr {[channel [expr {$base + 0.4}] $pins] + 3.0}]
+
+set devices [list [list nrelease nfet $release_w $release_l vprel arel vpc]]
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend devices [list ntrim nfet $trim_n_w $trim_n_l trimb$bit trim$bit vss]
+}
+lassign [device_row $y $devices] pins base right
+ptap_strip $block_x $right [expr {$y + 0.45}]
+rail vss $block_x [expr {$y + 0.45}] 0.7
+set y [expr {[channel $base $pins] + 3.0}]
+
+set devices [list \
+    [list prelease pfet $release_w $release_l vprel arelb vpc] \
+    [list prelease pfet $release_w $release_l vprel arel  vdd] \
+    [list pclamp   pfet $clamp_w   $clamp_l   vg    en    vdd]]
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend devices [list ptrim pfet $trim_p_w $trim_p_l trimb$bit trim$bit vdd]
+    lappend devices [list ppass pfet $pass_p_w $pass_p_l tg$bit trimb$bit vg]
+    lappend devices [list ppass pfet $pass_p_w $pass_p_l tg$bit trim$bit vdd]
+}
+lassign [device_row $y $devices] pins base right
+rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
+ntap_strip $block_x $right [expr {$y + 0.45}]
+rail vdd $block_x [expr {$y + 0.45}] 0.7
+set y [expr {[channel [expr {$base + 0.4}] $pins] + 3.0}]
+
+# ---------------------------------------------------------------------------
+# Mirror unit cell
+# ---------------------------------------------------------------------------
+set geo_m [mos_geometry pfet $mirror_w $mirror_l]
+set munit_w [expr {ceil(2 * [dict get $geo_m half] + 2.0)}]
+set munit_h 18.4
+set munit_y [expr {2.0 - [dict get $geo_m bottom]}]
+set munit_x [expr {$munit_w / 2.0}]
+set munit_mid [expr {$munit_y + [dict get $geo_m mid]}]
+load mirror_unit -quiet
+place punit $munit_x $munit_y
+ntap_strip 0 $munit_w 0.45
+set munit_pins {}
+foreach {pin x} [list left [expr {$munit_x - [dict get $geo_m sd]}] right [expr {$munit_x + [dict get $geo_m sd]}]] {
+    via1 $x $munit_mid
+    lappend munit_pins $pin $x $munit_mid m2
+}
+lappend munit_pins gate $munit_x [expr {$munit_y + [dict get $geo_m gate]}] m1
+save mirror_unit
+load opastim_core
+
+# ---------------------------------------------------------------------------
+# Mirror array
+# ---------------------------------------------------------------------------
+# Each row holds stack slots (four units in series, left to right) and
+# single units in a mirror-symmetric pattern, so that every slot has a
+# partner through the array's centre. Each group takes whole pairs, nearest
+# the centre first and in turn by its share left, so that the input and the
+# output see the same gradients. A group with an odd count puts its odd
+# member at the centre (the smallest trim bit) or shares one pair with
+# another odd group. Unused slots and a ring round the array are dummies.
+set stack_groups [list in_stack $mirror_in_stacks out_stack $mirror_out_stacks]
+set bit 0
+foreach count $mirror_trim_stacks {
+    lappend stack_groups trim$bit $count
+    incr bit
+}
+set unit_groups [list in_unit $mirror_in_units out_unit $mirror_out_units]
+set group_nets {
+    in_stack {input vg} out_stack {output vg} in_unit {input vg} out_unit {output vg}
+    trim0 {output tg0} trim1 {output tg1} trim2 {output tg2} trim3 {output tg3}
+}
+
+proc total {groups} {
+    set sum 0
+    foreach {name count} $groups {incr sum $count}
+    return $sum
+}
+set stacks_per_row [expr {int(ceil([total $stack_groups] / double($mirror_rows)))}]
+set units_per_row [expr {int(ceil([total $unit_groups] / double($mirror_rows)))}]
+if {$units_per_row % 2} {incr units_per_row}
+
+# slot pattern of one row: {kind first_column}
+set pattern {}
+set col 0
+for {set i 0} {$i < $stacks_per_row / 2} {incr i} {lappend pattern [list stack $col]; incr col 4}
+for {set i 0} {$i < $units_per_row / 2} {incr i} {lappend pattern [list unit $col]; incr col}
+if {$stacks_per_row % 2} {lappend pattern [list stack $col]; incr col 4}
+for {set i 0} {$i < $units_per_row / 2} {incr i} {lappend pattern [list unit $col]; incr col}
+for {set i 0} {$i < $stacks_per_row / 2} {incr i} {lappend pattern [list stack $col]; incr col 4}
+set mirror_cols $col
+set slots_per_row [llength $pattern]
+
+# slot pairs through the centre, nearest first, for each kind
+foreach kind {stack unit} {
+    set pairs($kind) {}
+    set centre($kind) {}
+}
+for {set row 0} {$row < $mirror_rows} {incr row} {
+    for {set i 0} {$i < $slots_per_row} {incr i} {
+        set prow [expr {$mirror_rows - 1 - $row}]
+        set pi [expr {$slots_per_row - 1 - $i}]
+        if {$prow * $slots_per_row + $pi < $row * $slots_per_row + $i} continue
+        lassign [lindex $pattern $i] kind col
+        set width [expr {$kind eq "stack" ? 4 : 1}]
+        set dx [expr {($col + $width / 2.0 - $mirror_cols / 2.0) * $munit_w}]
+        set dy [expr {($row - ($mirror_rows - 1) / 2.0) * $munit_h}]
+        set distance [expr {hypot($dx, $dy)}]
+        if {$prow == $row && $pi == $i} {
+            set centre($kind) [list $row $i]
+        } else {
+            lappend pairs($kind) [list $distance $row $i $prow $pi]
+        }
+    }
+}
+
+# assignment of groups to slots
+foreach {kind groups} [list stack $stack_groups unit $unit_groups] {
+    set ordered [lsort -real -index 0 $pairs($kind)]
+    set left [dict create {*}$groups]
+    set odd {}
+    foreach {name count} $groups {
+        if {$count % 2} {lappend odd $name}
+    }
+    if {[llength $centre($kind)] && [llength $odd]} {
+        set name [lindex $odd end]
+        if {"trim0" in $odd} {set name trim0}
+        set slot_group([join $centre($kind) ,]) $name
+        dict incr left $name -1
+        set odd [lsearch -all -inline -not -exact $odd $name]
+    }
+    if {[llength $odd] % 2} {lappend odd dummy}
+    foreach {first second} $odd {
+        lassign [lindex $ordered 0] distance row i prow pi
+        set ordered [lrange $ordered 1 end]
+        set slot_group($row,$i) $first
+        set slot_group($prow,$pi) $second
+        if {$first ne "dummy"} {dict incr left $first -1}
+        if {$second ne "dummy"} {dict incr left $second -1}
+    }
+    set totals $left
+    foreach pair $ordered {
+        lassign $pair distance row i prow pi
+        set best dummy
+        set best_share 0.0
+        dict for {name count} $left {
+            if {$count < 2} continue
+            set share [expr {$count / double([dict get $totals $name])}]
+            if {$share > $best_share} {set best $name; set best_share $share}
+        }
+        set slot_group($row,$i) $best
+        set slot_group($prow,$pi) $best
+        if {$best ne "dummy"} {dict incr left $best -2}
+    }
+    dict for {name count} $left {
+        if {$count != 0} {error "mirror group $name left with $count"}
+    }
+}
+
+# placement, a ring of dummies round the slots
+set mirror_x $block_x
+set mirror_y [expr {$y + 1.0}]
+set ring_cols [expr {$mirror_cols + 2}]
+set ring_rows [expr {$mirror_rows + 2}]
+set stack 0
+for {set r 0} {$r < $ring_rows} {incr r} {
+    set ry [expr {$mirror_y + $r * $munit_h}]
+    set roles [lrepeat $ring_cols [list dummy 0 0]]
+    if {$r > 0 && $r < $ring_rows - 1} {
+        set row [expr {$r - 1}]
+        for {set i 0} {$i < $slots_per_row} {incr i} {
+            lassign [lindex $pattern $i] kind col
+            set group $slot_group($row,$i)
+            if {$kind eq "unit"} {
+                lset roles [expr {$col + 1}] [list $group 0 0]
+            } else {
+                for {set j 0} {$j < 4} {incr j} {
+                    lset roles [expr {$col + 1 + $j}] [list $group $j $stack]
+                }
+                incr stack
+            }
+        }
+    }
+    set pins {}
+    for {set c 0} {$c < $ring_cols} {incr c} {
+        lassign [lindex $roles $c] group position index
+        set x [expr {$mirror_x + $c * $munit_w}]
+        place mirror_unit $x $ry
+        if {$group eq "dummy"} {
+            set nets {left vdd gate vdd right vdd}
+        } else {
+            lassign [dict get $group_nets $group] drain gate
+            if {[string match *stack $group] || [string match trim* $group]} {
+                set source [expr {$position == 0 ? "vdd" : "local:s${index}n$position"}]
+                set sink [expr {$position == 3 ? $drain : "local:s${index}n[expr {$position + 1}]"}]
+            } else {
+                set source vdd
+                set sink $drain
+            }
+            set nets [list left $source gate $gate right $sink]
+        }
+        foreach {pin px py layer} $munit_pins {
+            lappend pins [list [expr {$x + $px}] [expr {$ry + $py}] $layer [dict get $nets $pin]]
+        }
+    }
+    set top [channel [expr {$ry + $munit_y + [dict get $geo_m gate] + 0.5}] $pins]
+    if {$top > $ry + $munit_h - 0.3} {error "mirror row $r channel too tall"}
+    rail vdd $block_x [expr {$ry + 0.45}] 0.7
+}
+set mirror_right [expr {$mirror_x + $ring_cols * $munit_w}]
+rect nwell [expr {$mirror_x - 1.0}] [expr {$mirror_y - 0.6}] [expr {$mirror_right + 1.0}] [expr {$mirror_y + $ring_rows * $munit_h - 0.2}]
+set y [expr {$mirror_y + $ring_rows * $munit_h + 1.0}]
 
 # ---------------------------------------------------------------------------
 # Trunks and ports
