@@ -21,10 +21,4 @@ xcmain xn out cmain cmainb vdd vss opastim_main_switch
 xaweak xp out aweak aweakb vdd vss opastim_weak_switch
 xamain xp out amain amainb vdd vss opastim_main_switch
 
-* wire load estimates, removed once the core is drawn
-cwire_xn  xn  vss 50f
-cwire_xp  xp  vss 50f
-cwire_out out vss 200f
-cwire_vbn vbn vss 100f
-
 .ends opastim_core

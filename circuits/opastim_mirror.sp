@@ -88,9 +88,6 @@ xhold vpco arel  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 
 * sleep clamp of the mirror gate
 xclamp vg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimate, mirror gate
-cwire_vg vg vss 100f
-
 .ends opastim_mirror
 
 * ---------------------------------------------------------------------------

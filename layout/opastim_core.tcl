@@ -120,19 +120,33 @@ proc ntap_strip {x1 x2 y} {
 # ---------------------------------------------------------------------------
 # Device cells
 # ---------------------------------------------------------------------------
-# Each size is drawn once, with the gate contact on top only, so that the
-# source and drain strips can be reached from below. The generator centres
-# the device on the box; the offsets below place its terminals.
-proc mos_cell {name kind w l} {
+# Each kind and size is drawn once into a cell named after it, with the gate
+# contact on top only, so that the source and drain strips can be reached
+# from below. The generator centres the device on the box; the offsets of
+# mos_geometry place its terminals.
+proc mos_name {kind w l} {
+    return [string map {. p} ${kind}_${w}x${l}]
+}
+
+proc mos_cell {kind w l} {
+    global drawn
+    set name [mos_name $kind $w $l]
+    if {[info exists drawn($name)]} return
     load $name -quiet
     box 0 0 0 0
     sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw [dict merge \
         [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
         [list w $w l $l nf 1 guard 0 botc 0 topc 1]]
     save $name
+    set drawn($name) 1
 }
 
-proc res_cell {name l} {
+proc res_name {l} {
+    return [string map {. p} res_0.35x$l]
+}
+
+proc res_cell {l} {
+    set name [res_name $l]
     load $name -quiet
     box 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
@@ -141,7 +155,12 @@ proc res_cell {name l} {
     save $name
 }
 
-proc cap_cell {name w} {
+proc cap_name {w} {
+    return [string map {. p} mim_${w}x$w]
+}
+
+proc cap_cell {w} {
+    set name [cap_name $w]
     load $name -quiet
     box 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
@@ -161,26 +180,21 @@ proc mos_geometry {kind w l} {
         bottom [expr {$shift - $w / 2.0}]]
 }
 
-mos_cell nsource   nfet $source_w   $source_l
-mos_cell ncascode  nfet $cascode_w  $cascode_l
-mos_cell nsteering nfet $steering_w $steering_l
-mos_cell nmain     nfet $main_n_w   $main_n_l
-mos_cell pmain     pfet $main_p_w   $main_p_l
-mos_cell nweak     nfet $weak_n_w   $weak_n_l
-mos_cell pweak     pfet $weak_p_w   $weak_p_l
-mos_cell nsteer    nfet $steer_n_w  $steer_n_l
-mos_cell psteer    pfet $steer_p_w  $steer_p_l
-mos_cell punit     pfet $mirror_w   $mirror_l
-mos_cell pcascode  pfet $cascode_p_w $cascode_p_l
-mos_cell ntrim     nfet $trim_n_w   $trim_n_l
-mos_cell ptrim     pfet $trim_p_w   $trim_p_l
-mos_cell ppass     pfet $pass_p_w   $pass_p_l
-mos_cell nrelease  nfet $release_w  $release_l
-mos_cell prelease  pfet $release_w  $release_l
-mos_cell pclamp    pfet $clamp_w    $clamp_l
-res_cell rfilter   $filter_r_l
-res_cell rweak     $weak_r_l
-cap_cell cfilter   $filter_c_w
+foreach {kind w l} [list \
+    nfet $source_w    $source_l     nfet $cascode_w   $cascode_l \
+    nfet $steering_w  $steering_l   nfet $main_n_w    $main_n_l \
+    pfet $main_p_w    $main_p_l     nfet $weak_n_w    $weak_n_l \
+    pfet $weak_p_w    $weak_p_l     nfet $steer_n_w   $steer_n_l \
+    pfet $steer_p_w   $steer_p_l    pfet $mirror_w    $mirror_l \
+    pfet $cascode_p_w $cascode_p_l  nfet $trim_n_w    $trim_n_l \
+    pfet $trim_p_w    $trim_p_l     pfet $pass_p_w    $pass_p_l \
+    nfet $release_w   $release_l    pfet $release_w   $release_l \
+    pfet $clamp_w     $clamp_l] {
+    mos_cell $kind $w $l
+}
+res_cell $filter_r_l
+res_cell $weak_r_l
+cap_cell $filter_c_w
 
 # ---------------------------------------------------------------------------
 # DAC unit cell
@@ -189,7 +203,7 @@ cap_cell cfilter   $filter_c_w
 # The source's drain joins the cascode's source in metal 1 here; every other
 # terminal is a pin that the array wires per instance.
 set unit_w  16.0
-set unit_h  22.0
+set unit_h  25.0
 set unit_y  4.9
 set unit_pins {}
 
@@ -203,10 +217,10 @@ set x_on       [expr {$x_cascode + [dict get $geo_c half] + 1.2 + [dict get $geo
 set x_dump     [expr {$x_on + 2 * [dict get $geo_t half] + 1.2}]
 set y_mid      [expr {$unit_y + [dict get $geo_s mid]}]
 
-place nsource   $x_source  $unit_y
-place ncascode  $x_cascode $unit_y
-place nsteering $x_on      $unit_y
-place nsteering $x_dump    $unit_y
+place [mos_name nfet $source_w $source_l]     $x_source  $unit_y
+place [mos_name nfet $cascode_w $cascode_l]   $x_cascode $unit_y
+place [mos_name nfet $steering_w $steering_l] $x_on      $unit_y
+place [mos_name nfet $steering_w $steering_l] $x_dump    $unit_y
 ptap_strip 0 $unit_w 0.45
 
 # source to the tap strip
@@ -261,18 +275,24 @@ set port_nets {
     aweak aweakb amain amainb arel arelb vdd vss
 }
 
+# The output nodes' own capacitance slows the equalisation through the
+# weak switches, so their trunks and tracks keep an empty place each side.
+set isolated_nets {xn xp out}
+
 # trunk positions; the supplies are wide
 set x 0.0
 foreach net $bus_nets {
     set width [expr {$net in {vss vdd} ? 4.0 : 0.5}]
+    set space [expr {$net in $isolated_nets ? 2.0 : 0.7}]
+    if {$net in $isolated_nets} {set x [expr {$x + 1.3}]}
     set trunk_x($net) [expr {$x + $width / 2.0}]
     set trunk_w($net) $width
     set trunk_lo($net) 1e9
     set trunk_hi($net) -1e9
-    set x [expr {$x + $width + 0.7}]
+    set x [expr {$x + $width + $space}]
 }
 set block_x [expr {$x + 2.0}]
-set track_pitch 0.8
+set track_pitch 1.0
 
 proc trunk_reach {net y} {
     global trunk_lo trunk_hi
@@ -326,9 +346,13 @@ proc channel {y_base pins} {
             lappend globals $net
         }
     }
+    global isolated_nets
     set ordered {}
     foreach net $bus_nets {
-        if {$net in $globals} {lappend ordered $net}
+        if {$net in $globals && $net ni $isolated_nets} {lappend ordered $net}
+    }
+    foreach net $isolated_nets {
+        if {$net in $globals} {lappend ordered "" $net}
     }
     foreach net $globals {
         if {$net ni $bus_nets} {error "net $net has no trunk"}
@@ -358,6 +382,7 @@ proc channel {y_base pins} {
         set track_y($net) [expr {$y_base + 0.4 + $track * $track_pitch}]
         incr track
     }
+    set ordered [lsearch -all -inline -not -exact $ordered ""]
     set first_local $track
     dict for {net spec} $local_track_of {
         lassign $spec index lo hi
@@ -412,8 +437,8 @@ proc channel {y_base pins} {
     return [expr {$y_base + 0.4 + $tracks * $track_pitch}]
 }
 
-# A row of single devices over a tap strip. devices: {cell kind w l left
-# gate right} each, left and right being the nets of the two strips. Tap
+# A row of single devices over a tap strip. devices: {kind w l left gate
+# right} each, left and right being the nets of the two strips. Tap
 # stripes stand between the devices, because the tallest ones reach past
 # the 15 um that latch-up allows from the strip. Returns the pins, the y
 # where the row's channel may start and the row's right end.
@@ -426,11 +451,11 @@ proc device_row {y devices} {
     set bottom [expr {$y + 2.0}]
     set tallest 0
     foreach device $devices {
-        lassign $device cell kind w l left gate right
+        lassign $device kind w l left gate right
         set geo [mos_geometry $kind $w $l]
         set x [expr {$x + 1.6 + [dict get $geo half]}]
         set y0 [expr {$bottom - [dict get $geo bottom]}]
-        place $cell $x $y0
+        place [mos_name $kind $w $l] $x $y0
         set ym [expr {$y0 + [dict get $geo mid]}]
         set xl [expr {$x - [dict get $geo sd]}]
         set xr [expr {$x + [dict get $geo sd]}]
@@ -514,21 +539,21 @@ set y [expr {$dac_y + $dac_rows * $unit_h + 1.0}]
 # ---------------------------------------------------------------------------
 # NMOS halves in one row, PMOS halves in a well above
 lassign [device_row $y [list \
-    [list nsteer nfet $steer_n_w $steer_n_l xn steer  vg] \
-    [list nweak  nfet $weak_n_w  $weak_n_l  xn cweak  cwmid] \
-    [list nmain  nfet $main_n_w  $main_n_l  xn cmain  out] \
-    [list nweak  nfet $weak_n_w  $weak_n_l  xp aweak  awmid] \
-    [list nmain  nfet $main_n_w  $main_n_l  xp amain  out]]] pins base right
+    [list nfet $steer_n_w $steer_n_l xn steer  vg] \
+    [list nfet $weak_n_w  $weak_n_l  xn cweak  cwmid] \
+    [list nfet $main_n_w  $main_n_l  xn cmain  out] \
+    [list nfet $weak_n_w  $weak_n_l  xp aweak  awmid] \
+    [list nfet $main_n_w  $main_n_l  xp amain  out]]] pins base right
 ptap_strip $block_x $right [expr {$y + 0.45}]
 rail vss $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel $base $pins] + 3.0}]
 
 lassign [device_row $y [list \
-    [list psteer pfet $steer_p_w $steer_p_l xn steerb vg] \
-    [list pweak  pfet $weak_p_w  $weak_p_l  xn cweakb cwmid] \
-    [list pmain  pfet $main_p_w  $main_p_l  xn cmainb out] \
-    [list pweak  pfet $weak_p_w  $weak_p_l  xp aweakb awmid] \
-    [list pmain  pfet $main_p_w  $main_p_l  xp amainb out]]] pins base right
+    [list pfet $steer_p_w $steer_p_l xn steerb vg] \
+    [list pfet $weak_p_w  $weak_p_l  xn cweakb cwmid] \
+    [list pfet $main_p_w  $main_p_l  xn cmainb out] \
+    [list pfet $weak_p_w  $weak_p_l  xp aweakb awmid] \
+    [list pfet $main_p_w  $main_p_l  xp amainb out]]] pins base right
 rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
 ntap_strip $block_x $right [expr {$y + 0.45}]
 rail vdd $block_x [expr {$y + 0.45}] 0.7
@@ -538,18 +563,17 @@ set y [expr {[channel [expr {$base + 0.4}] $pins] + 1.5}]
 # Resistors
 # ---------------------------------------------------------------------------
 # weak switch resistors, then the bit line filters' resistors
-set resistors {rweak cwmid out rweak awmid out}
+set resistors [list $weak_r_l cwmid out $weak_r_l awmid out]
 for {set bit 0} {$bit < 5} {incr bit} {
-    lappend resistors rfilter b$bit s$bit rfilter bb$bit sb$bit
+    lappend resistors $filter_r_l b$bit s$bit $filter_r_l bb$bit sb$bit
 }
-lappend resistors rfilter vprel vpco
+lappend resistors $filter_r_l vprel vpco
 set pins {}
 set x [expr {$block_x + 1.0}]
 set bottom [expr {$y + 1.0}]
-foreach {cell lower upper} $resistors {
-    set l [expr {$cell eq "rweak" ? $weak_r_l : $filter_r_l}]
+foreach {l lower upper} $resistors {
     set y0 [expr {$bottom + $l / 2.0 + 2.1}]
-    place $cell $x $y0
+    place [res_name $l] $x $y0
     set y_low [expr {$y0 - $l / 2.0 - 1.0}]
     set y_high [expr {$y0 + $l / 2.0 + 1.0}]
     via1 $x $y_low
@@ -558,7 +582,7 @@ foreach {cell lower upper} $resistors {
     lappend pins [list [expr {$x + 0.8}] $y_low m2 $lower] [list $x $y_high m2 $upper]
     set x [expr {$x + 3.0}]
 }
-set y [expr {[channel [expr {$bottom + $filter_r_l + 5.0}] $pins] + 1.5}]
+set y [expr {[channel [expr {$bottom + max($filter_r_l, $weak_r_l) + 5.0}] $pins] + 1.5}]
 
 # ---------------------------------------------------------------------------
 # Filter capacitors
@@ -570,7 +594,7 @@ set yc [expr {$y + 1.5 + $half}]
 set pins {}
 set x [expr {$block_x + 1.0 + $half}]
 foreach net {s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4} {
-    place cfilter $x $yc
+    place [cap_name $filter_c_w] $x $yc
     lappend pins [list [expr {$x - 0.73}] $yc m4 $net]
     set x [expr {$x + $pitch}]
 }
@@ -580,7 +604,7 @@ trunk_tap3 vss $bar_y
 
 # The output cascode gate's capacitor returns to vdd instead, through the
 # bottom plate's own metal 4 strip at the right.
-place cfilter $x $yc
+place [cap_name $filter_c_w] $x $yc
 lappend pins [list [expr {$x - 0.73}] $yc m4 vpco]
 lappend pins [list [expr {$x + $filter_c_w / 2.0 + 0.67}] $yc m4 vdd]
 set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
@@ -591,8 +615,8 @@ set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
 # input and output cascodes alternate along one row
 set devices {}
 for {set i 0} {$i < $mirror_cascodes} {incr i} {
-    lappend devices [list pcascode pfet $cascode_p_w $cascode_p_l input vpc vg]
-    lappend devices [list pcascode pfet $cascode_p_w $cascode_p_l output vpco xp]
+    lappend devices [list pfet $cascode_p_w $cascode_p_l input vpc vg]
+    lappend devices [list pfet $cascode_p_w $cascode_p_l output vpco xp]
 }
 lassign [device_row $y $devices] pins base right
 rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
@@ -600,9 +624,9 @@ ntap_strip $block_x $right [expr {$y + 0.45}]
 rail vdd $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel [expr {$base + 0.4}] $pins] + 3.0}]
 
-set devices [list [list nrelease nfet $release_w $release_l vprel arel vpc]]
+set devices [list [list nfet $release_w $release_l vprel arel vpc]]
 for {set bit 0} {$bit < 4} {incr bit} {
-    lappend devices [list ntrim nfet $trim_n_w $trim_n_l trimb$bit trim$bit vss]
+    lappend devices [list nfet $trim_n_w $trim_n_l trimb$bit trim$bit vss]
 }
 lassign [device_row $y $devices] pins base right
 ptap_strip $block_x $right [expr {$y + 0.45}]
@@ -610,13 +634,13 @@ rail vss $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel $base $pins] + 3.0}]
 
 set devices [list \
-    [list prelease pfet $release_w $release_l vprel arelb vpc] \
-    [list prelease pfet $release_w $release_l vprel arel  vdd] \
-    [list pclamp   pfet $clamp_w   $clamp_l   vg    en    vdd]]
+    [list pfet $release_w $release_l vprel arelb vpc] \
+    [list pfet $release_w $release_l vprel arel  vdd] \
+    [list pfet $clamp_w   $clamp_l   vg    en    vdd]]
 for {set bit 0} {$bit < 4} {incr bit} {
-    lappend devices [list ptrim pfet $trim_p_w $trim_p_l trimb$bit trim$bit vdd]
-    lappend devices [list ppass pfet $pass_p_w $pass_p_l tg$bit trimb$bit vg]
-    lappend devices [list ppass pfet $pass_p_w $pass_p_l tg$bit trim$bit vdd]
+    lappend devices [list pfet $trim_p_w $trim_p_l trimb$bit trim$bit vdd]
+    lappend devices [list pfet $pass_p_w $pass_p_l tg$bit trimb$bit vg]
+    lappend devices [list pfet $pass_p_w $pass_p_l tg$bit trim$bit vdd]
 }
 lassign [device_row $y $devices] pins base right
 rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
@@ -629,12 +653,12 @@ set y [expr {[channel [expr {$base + 0.4}] $pins] + 3.0}]
 # ---------------------------------------------------------------------------
 set geo_m [mos_geometry pfet $mirror_w $mirror_l]
 set munit_w [expr {ceil(2 * [dict get $geo_m half] + 2.0)}]
-set munit_h 18.4
+set munit_h 20.0
 set munit_y [expr {2.0 - [dict get $geo_m bottom]}]
 set munit_x [expr {$munit_w / 2.0}]
 set munit_mid [expr {$munit_y + [dict get $geo_m mid]}]
 load mirror_unit -quiet
-place punit $munit_x $munit_y
+place [mos_name pfet $mirror_w $mirror_l] $munit_x $munit_y
 ntap_strip 0 $munit_w 0.45
 set munit_pins {}
 foreach {pin x} [list left [expr {$munit_x - [dict get $geo_m sd]}] right [expr {$munit_x + [dict get $geo_m sd]}]] {
@@ -813,10 +837,11 @@ set y [expr {$mirror_y + $ring_rows * $munit_h + 1.0}]
 set y_top [expr {$y + 2.0}]
 foreach net $bus_nets {
     if {$trunk_hi($net) < $trunk_lo($net) && $net ni $port_nets} continue
-    set lo [expr {min($trunk_lo($net), $y_top) - 1.0}]
+    set lo [expr {min($trunk_lo($net), $y_top) - 0.5}]
+    set hi [expr {$net in $port_nets ? $y_top : $trunk_hi($net) + 0.5}]
     set x1 [expr {$trunk_x($net) - $trunk_w($net) / 2.0}]
     set x2 [expr {$trunk_x($net) + $trunk_w($net) / 2.0}]
-    rect m2 $x1 $lo $x2 $y_top
+    rect m2 $x1 $lo $x2 $hi
     if {$net in $port_nets} {
         setbox $x1 [expr {$y_top - 1.0}] $x2 $y_top
         label $net c metal2
