@@ -217,10 +217,10 @@ set x_on       [expr {$x_cascode + [dict get $geo_c half] + 1.2 + [dict get $geo
 set x_dump     [expr {$x_on + 2 * [dict get $geo_t half] + 1.2}]
 set y_mid      [expr {$unit_y + [dict get $geo_s mid]}]
 
-place [mos_name nfet $source_w $source_l]     $x_source  $unit_y
-place [mos_name nfet $cascode_w $cascode_l]   $x_cascode $unit_y
-place [mos_name nfet $steering_w $steering_l] $x_on      $unit_y
-place [mos_name nfet $steering_w $steering_l] $x_dump    $unit_y
+place [mos_name nfet $source_w $source_l]     $x_source  $unit_y  ;# source, matched over the array
+place [mos_name nfet $cascode_w $cascode_l]   $x_cascode $unit_y  ;# cascode, same place in every unit
+place [mos_name nfet $steering_w $steering_l] $x_on      $unit_y  ;# steering to xn
+place [mos_name nfet $steering_w $steering_l] $x_dump    $unit_y  ;# steering to the dump, twin of the one to xn
 ptap_strip 0 $unit_w 0.45
 
 # source to the tap strip
@@ -282,7 +282,7 @@ set isolated_nets {xn xp out}
 # trunk positions; the supplies are wide
 set x 0.0
 foreach net $bus_nets {
-    set width [expr {$net in {vss vdd} ? 4.0 : 0.5}]
+    set width [expr {$net eq "vss" ? 6.0 : $net eq "vdd" ? 4.0 : 0.5}]
     set space [expr {$net in $isolated_nets ? 2.0 : 0.7}]
     if {$net in $isolated_nets} {set x [expr {$x + 1.3}]}
     set trunk_x($net) [expr {$x + $width / 2.0}]
@@ -505,7 +505,7 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     for {set col 0} {$col < $dac_cols} {incr col} {
         set role [lindex $dac_map [expr {$row * $dac_cols + $col}]]
         set x [expr {$block_x + $col * $unit_w}]
-        place dac_unit $x $y
+        place dac_unit $x $y  ;# its bit's partner sits opposite the centre
         switch $role {
             D {
                 set nets {middle vss cdrain vss ondrain vss shared vss dumpdrain vss
@@ -529,7 +529,12 @@ for {set row 0} {$row < $dac_rows} {incr row} {
     }
     set top [channel [expr {$y + 8.4}] $pins]
     if {$top > $y + $unit_h - 0.3} {error "DAC row $row channel too tall"}
-    rail vss $block_x [expr {$y + 0.45}] 0.7
+
+    # Common source line: the units' tap strip (0.7 um of metal 1), a 2 um
+    # rail to the 6 um vss trunk, and the vss port at the trunk's foot. At
+    # 0.125 Ohm/sq and 100 uA the far unit of the fullest row sees about
+    # 0.3 mV along its strip, 0.1 mV on the rail and 0.35 mV in the trunk.
+    rail vss $block_x [expr {$y + 0.95}] 2.0
 }
 set dac_right [expr {$block_x + $dac_cols * $unit_w}]
 set y [expr {$dac_y + $dac_rows * $unit_h + 1.0}]
@@ -537,7 +542,9 @@ set y [expr {$dac_y + $dac_rows * $unit_h + 1.0}]
 # ---------------------------------------------------------------------------
 # Switches
 # ---------------------------------------------------------------------------
-# NMOS halves in one row, PMOS halves in a well above
+# Steering, cathodic weak and main, anodic weak and main. The NMOS halves
+# form one row and the PMOS halves a row in a well above, each over its
+# own NMOS half, so both output paths see the same surroundings.
 lassign [device_row $y [list \
     [list nfet $steer_n_w $steer_n_l xn steer  vg] \
     [list nfet $weak_n_w  $weak_n_l  xn cweak  cwmid] \
@@ -573,7 +580,7 @@ set x [expr {$block_x + 1.0}]
 set bottom [expr {$y + 1.0}]
 foreach {l lower upper} $resistors {
     set y0 [expr {$bottom + $l / 2.0 + 2.1}]
-    place [res_name $l] $x $y0
+    place [res_name $l] $x $y0  ;# one row, one orientation, so the filters match each other
     set y_low [expr {$y0 - $l / 2.0 - 1.0}]
     set y_high [expr {$y0 + $l / 2.0 + 1.0}]
     via1 $x $y_low
@@ -594,7 +601,7 @@ set yc [expr {$y + 1.5 + $half}]
 set pins {}
 set x [expr {$block_x + 1.0 + $half}]
 foreach net {s0 sb0 s1 sb1 s2 sb2 s3 sb3 s4 sb4} {
-    place [cap_name $filter_c_w] $x $yc
+    place [cap_name $filter_c_w] $x $yc  ;# bit pairs side by side, same kind as the resistors' load
     lappend pins [list [expr {$x - 0.73}] $yc m4 $net]
     set x [expr {$x + $pitch}]
 }
@@ -604,7 +611,7 @@ trunk_tap3 vss $bar_y
 
 # The output cascode gate's capacitor returns to vdd instead, through the
 # bottom plate's own metal 4 strip at the right.
-place [cap_name $filter_c_w] $x $yc
+place [cap_name $filter_c_w] $x $yc  ;# same device as the bit filters, so both edges track
 lappend pins [list [expr {$x - 0.73}] $yc m4 vpco]
 lappend pins [list [expr {$x + $filter_c_w / 2.0 + 0.67}] $yc m4 vdd]
 set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
@@ -612,7 +619,8 @@ set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
 # ---------------------------------------------------------------------------
 # Mirror cascodes, trim gates and cascode gate switches
 # ---------------------------------------------------------------------------
-# input and output cascodes alternate along one row
+# input and output cascodes alternate along one row, so a gradient moves
+# both sides alike
 set devices {}
 for {set i 0} {$i < $mirror_cascodes} {incr i} {
     lappend devices [list pfet $cascode_p_w $cascode_p_l input vpc vg]
@@ -624,6 +632,7 @@ ntap_strip $block_x $right [expr {$y + 0.45}]
 rail vdd $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel [expr {$base + 0.4}] $pins] + 3.0}]
 
+# cascode gate release and the trim inverters; nothing here is matched
 set devices [list [list nfet $release_w $release_l vprel arel vpc]]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend devices [list nfet $trim_n_w $trim_n_l trimb$bit trim$bit vss]
@@ -633,6 +642,8 @@ ptap_strip $block_x $right [expr {$y + 0.45}]
 rail vss $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel $base $pins] + 3.0}]
 
+# cascode gate release and hold, mirror gate clamp, trim inverters and
+# trim gate switches
 set devices [list \
     [list pfet $release_w $release_l vprel arelb vpc] \
     [list pfet $release_w $release_l vprel arel  vdd] \
@@ -658,7 +669,7 @@ set munit_y [expr {2.0 - [dict get $geo_m bottom]}]
 set munit_x [expr {$munit_w / 2.0}]
 set munit_mid [expr {$munit_y + [dict get $geo_m mid]}]
 load mirror_unit -quiet
-place [mos_name pfet $mirror_w $mirror_l] $munit_x $munit_y
+place [mos_name pfet $mirror_w $mirror_l] $munit_x $munit_y  ;# the one unit of every mirror source
 ntap_strip 0 $munit_w 0.45
 set munit_pins {}
 foreach {pin x} [list left [expr {$munit_x - [dict get $geo_m sd]}] right [expr {$munit_x + [dict get $geo_m sd]}]] {
@@ -734,6 +745,16 @@ for {set row 0} {$row < $mirror_rows} {incr row} {
     }
 }
 
+# A group's claim on the next pair: its lag behind an even spread over the
+# distances, then its size, then the time since its last pair.
+proc ahead {key other} {
+    foreach a $key b $other {
+        if {$a > $b} {return 1}
+        if {$a < $b} {return 0}
+    }
+    return 0
+}
+
 # assignment of groups to slots
 foreach {kind groups} [list stack $stack_groups unit $unit_groups] {
     set ordered [lsort -real -index 0 $pairs($kind)]
@@ -758,23 +779,64 @@ foreach {kind groups} [list stack $stack_groups unit $unit_groups] {
         if {$first ne "dummy"} {dict incr left $first -1}
         if {$second ne "dummy"} {dict incr left $second -1}
     }
+    # Pairs are dealt column by column (a slot and its mirror image form
+    # one column class), each class sharing out its pairs in proportion to
+    # the groups' sizes, so that input and output meet every column alike.
     set totals $left
+    set needed [expr {[total $left] / 2}]
+    set classes [dict create]
     foreach pair $ordered {
         lassign $pair distance row i prow pi
-        set best dummy
-        set best_share 0.0
-        dict for {name count} $left {
-            if {$count < 2} continue
-            set share [expr {$count / double([dict get $totals $name])}]
-            if {$share > $best_share} {set best $name; set best_share $share}
+        dict lappend classes [expr {min($i, $slots_per_row - 1 - $i)}] $pair
+    }
+    set taken [dict create]
+    set last_use [dict create]
+    dict for {name count} $left {
+        dict set last_use $name -1
+    }
+    set k 0
+    foreach class [lsort -integer -decreasing [dict keys $classes]] {
+        set members [dict get $classes $class]
+        set share [expr {min(1.0, [llength $members] / double(max(1, $needed)))}]
+        dict for {name count} $left {dict set taken $name 0}
+        foreach pair $members {
+            lassign $pair distance row i prow pi
+            set best dummy
+            set best_key {}
+            dict for {name count} $left {
+                if {$count < 2} continue
+                set deficit [expr {[dict get $totals $name] / 2.0 * $share - [dict get $taken $name]}]
+                set key [list [format %.6f $deficit] $count [expr {-[dict get $last_use $name]}]]
+                if {$best_key eq "" || [ahead $key $best_key]} {
+                    set best $name
+                    set best_key $key
+                }
+            }
+            set slot_group($row,$i) $best
+            set slot_group($prow,$pi) $best
+            if {$best ne "dummy"} {
+                dict incr left $best -2
+                dict incr taken $best
+                dict set last_use $best $k
+                incr k
+            }
         }
-        set slot_group($row,$i) $best
-        set slot_group($prow,$pi) $best
-        if {$best ne "dummy"} {dict incr left $best -2}
     }
     dict for {name count} $left {
         if {$count != 0} {error "mirror group $name left with $count"}
     }
+}
+
+# the map goes to the log, top row first
+set letters {in_stack I out_stack O in_unit i out_unit o trim0 0 trim1 1 trim2 2 trim3 3 dummy d}
+for {set row [expr {$mirror_rows - 1}]} {$row >= 0} {incr row -1} {
+    set line "mirror row $row:"
+    for {set i 0} {$i < $slots_per_row} {incr i} {
+        set letter [dict get $letters $slot_group($row,$i)]
+        if {[lindex $pattern $i 0] eq "stack"} {set letter [string repeat $letter 4]}
+        append line " " $letter
+    }
+    puts $line
 }
 
 # placement, a ring of dummies round the slots
@@ -805,7 +867,7 @@ for {set r 0} {$r < $ring_rows} {incr r} {
     for {set c 0} {$c < $ring_cols} {incr c} {
         lassign [lindex $roles $c] group position index
         set x [expr {$mirror_x + $c * $munit_w}]
-        place mirror_unit $x $ry
+        place mirror_unit $x $ry  ;# its group's partner sits opposite the centre
         if {$group eq "dummy"} {
             set nets {left vdd gate vdd right vdd}
         } else {
@@ -839,11 +901,19 @@ foreach net $bus_nets {
     if {$trunk_hi($net) < $trunk_lo($net) && $net ni $port_nets} continue
     set lo [expr {min($trunk_lo($net), $y_top) - 0.5}]
     set hi [expr {$net in $port_nets ? $y_top : $trunk_hi($net) + 0.5}]
+    if {$net eq "vss"} {
+        set lo [expr {$lo - 0.5}]
+        set hi [expr {$trunk_hi($net) + 0.5}]
+    }
     set x1 [expr {$trunk_x($net) - $trunk_w($net) / 2.0}]
     set x2 [expr {$trunk_x($net) + $trunk_w($net) / 2.0}]
     rect m2 $x1 $lo $x2 $hi
+    if {$net eq "vss"} {
+        setbox $x1 $lo $x2 [expr {$lo + 1.0}]
+    } else {
+        setbox $x1 [expr {$hi - 1.0}] $x2 $hi
+    }
     if {$net in $port_nets} {
-        setbox $x1 [expr {$y_top - 1.0}] $x2 $y_top
         label $net c metal2
         port make
     }
