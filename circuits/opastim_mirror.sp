@@ -5,25 +5,54 @@
 * ---------------------------------------------------------------------------
 * Mirror, ratio 0.94 + 0.0075 trim, trim code 8 is 1.00
 * ---------------------------------------------------------------------------
-* The input's current sources are 8 x 20 um. The output has 7 x 20 um and
-* one of 9.4 um for the fixed 0.94, plus trim segments of 1, 2, 4 and 8
-* identical 1.7/2 devices, each about 0.0072 of the input (0.0070 fast,
-* 0.0074 slow). The 9.4 um device and the segment size were set by block
-* runs of the map at the three corners, because small devices fall in other
-* model bins and carry more current per width than the 20 um units.
+* Every current source is the same W=8 L=3 unit, and fractions are stacks of
+* four units in series. A stack carries 0.87 of a quarter unit at code 31
+* but 1.10 at code 1 (body effect and short-channel terms), so the input
+* holds exactly the output's composition at trim code 8 and the ratio there
+* does not move with the level. One fixed stack puts code 0 at 0.94 with
+* the stack share at code 31, and L=3 keeps that share within 0.3 % from
+* 2.8 to 4.2 uA a unit, the code-31 range over the corners.
 .subckt opastim_mirror vg xp vpc en arel arelb trim0 trim1 trim2 trim3 vdd vss
 
-* input sources, W=20 L=1: Vsg 1.16 V and Vov about 0.15 V at 100 uA for 0.75 V of headroom
-xin0 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin1 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin2 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin3 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin4 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin5 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin6 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin7 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input sources, 27 units and 9 stacks
+xin0  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin1  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin3  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin4  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin5  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin6  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin7  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin8  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin9  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin10 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin11 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin12 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin13 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin14 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin15 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin16 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin17 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin18 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin19 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin20 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin21 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin22 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin23 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin24 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin25 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin26 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xins0 input vg vdd vdd opastim_mirror_stack
+xins1 input vg vdd vdd opastim_mirror_stack
+xins2 input vg vdd vdd opastim_mirror_stack
+xins3 input vg vdd vdd opastim_mirror_stack
+xins4 input vg vdd vdd opastim_mirror_stack
+xins5 input vg vdd vdd opastim_mirror_stack
+xins6 input vg vdd vdd opastim_mirror_stack
+xins7 input vg vdd vdd opastim_mirror_stack
+xins8 input vg vdd vdd opastim_mirror_stack
 
-* input cascodes, W=20 L=0.5; the diode connection is taken at their drain (wide swing)
+* input cascodes; the diode connection is taken at their drain (wide swing)
 xic0 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xic1 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xic2 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -33,40 +62,58 @@ xic5 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xic6 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xic7 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output sources, 0.94 of the input
-xout0 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout1 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout2 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout3 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout4 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout5 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout6 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xout7 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=9.4 l=1 ad=2.73 as=2.73 pd=19.38 ps=19.38
+* fixed output sources, 27 units and 1 stack
+xout0  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout1  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout2  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout3  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout4  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout5  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout6  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout7  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout8  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout9  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout10 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout11 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout12 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout13 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout14 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout15 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout16 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout17 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout18 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout19 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout20 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout21 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout22 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout23 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout24 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout25 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout26 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xouts  output vg vdd vdd opastim_mirror_stack
 
-* trim segments, gates switched between vg and vdd
-* Copies of one device keep the binary weights exact. Scaled widths fell in
-* other model bins and left code 3 above code 4.
-xseg0 output tg0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg1 output tg1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg2 output tg1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg3 output tg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg4 output tg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg5 output tg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg6 output tg2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg7 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg8 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg9 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg10 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg11 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg12 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg13 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xseg14 output tg3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.7 l=2 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xtrim0 tg0 trim0 vg vdd vss opastim_trimgate
-xtrim1 tg1 trim1 vg vdd vss opastim_trimgate
-xtrim2 tg2 trim2 vg vdd vss opastim_trimgate
-xtrim3 tg3 trim3 vg vdd vss opastim_trimgate
+* trim bits, 1, 2, 4 and 8 stacks on gates switched between vg and vdd
+xtrim0s0 output tg0 vdd vdd opastim_mirror_stack
+xtrim1s0 output tg1 vdd vdd opastim_mirror_stack
+xtrim1s1 output tg1 vdd vdd opastim_mirror_stack
+xtrim2s0 output tg2 vdd vdd opastim_mirror_stack
+xtrim2s1 output tg2 vdd vdd opastim_mirror_stack
+xtrim2s2 output tg2 vdd vdd opastim_mirror_stack
+xtrim2s3 output tg2 vdd vdd opastim_mirror_stack
+xtrim3s0 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s1 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s2 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s3 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s4 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s5 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s6 output tg3 vdd vdd opastim_mirror_stack
+xtrim3s7 output tg3 vdd vdd opastim_mirror_stack
+xtrimgate0 tg0 trim0 vg vdd vss opastim_trimgate
+xtrimgate1 tg1 trim1 vg vdd vss opastim_trimgate
+xtrimgate2 tg2 trim2 vg vdd vss opastim_trimgate
+xtrimgate3 tg3 trim3 vg vdd vss opastim_trimgate
 
-* output cascodes; their gate vpco is held at vdd until arel
+* output cascodes
 xoc0 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xoc1 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xoc2 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -76,14 +123,17 @@ xoc5 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd
 xoc6 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xoc7 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output cascode gate switch
-* Long and narrow on purpose: vpco then moves over tens of ns each way. A
-* sharp release sent the charge left on the cascodes' source node to the
-* electrode as a 60 uA spike, and a sharp hold coupled 80 fC through the
-* cascodes' gate-drain overlap (126 uA at the anodic end).
-xreln vpco arel  vpc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrelp vpco arelb vpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xhold vpco arel  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* output cascode gate, release and hold
+* vpco moves through a res_high_po and a MIM capacitor, the kinds of the DAC's
+* bit filter, so the anodic current's start tracks the cathodic one over the
+* corners. The capacitor returns to vpc, so only the cascodes' own gate
+* charge disturbs vpc at release. A faster release raises the spike from the
+* charge left on the output node, which sits at vdd while the cascode is off.
+xreln  vprel arel  vpc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelp  vprel arelb vpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold  vprel arel  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpco  vprel vpco  vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcpco  vpco  vpc   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * sleep clamp of the mirror gate
 xclamp vg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -91,7 +141,17 @@ xclamp vg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 .ends opastim_mirror
 
 * ---------------------------------------------------------------------------
-* Trim segment gate: vg when the bit is set, vdd when clear
+* Stack of four units, a quarter unit
+* ---------------------------------------------------------------------------
+.subckt opastim_mirror_stack drain gate source bulk
+xunit0 middle1 gate source  bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit1 middle2 gate middle1 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit2 middle3 gate middle2 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit3 drain   gate middle3 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends opastim_mirror_stack
+
+* ---------------------------------------------------------------------------
+* Trim gate: vg when the bit is set, vdd when clear
 * ---------------------------------------------------------------------------
 .subckt opastim_trimgate gate trim vg vdd vss
 xinvn trimb trim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

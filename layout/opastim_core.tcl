@@ -45,6 +45,7 @@ set release_w       1
 set release_l       0.5
 set clamp_w         2
 set clamp_l         0.5
+set vpco_r_l        40
 
 # mirror composition: single units and stacks of four in series
 set mirror_in_units    27
@@ -146,7 +147,10 @@ proc res_name {l} {
 }
 
 proc res_cell {l} {
+    global drawn
     set name [res_name $l]
+    if {[info exists drawn($name)]} return
+    set drawn($name) 1
     load $name -quiet
     box 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
@@ -194,6 +198,7 @@ foreach {kind w l} [list \
 }
 res_cell $filter_r_l
 res_cell $weak_r_l
+res_cell $vpco_r_l
 cap_cell $filter_c_w
 
 # ---------------------------------------------------------------------------
@@ -574,7 +579,7 @@ set resistors [list $weak_r_l cwmid out $weak_r_l awmid out]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend resistors $filter_r_l b$bit s$bit $filter_r_l bb$bit sb$bit
 }
-lappend resistors $filter_r_l vprel vpco
+lappend resistors $vpco_r_l vprel vpco
 set pins {}
 set x [expr {$block_x + 1.0}]
 set bottom [expr {$y + 1.0}]
@@ -589,7 +594,7 @@ foreach {l lower upper} $resistors {
     lappend pins [list [expr {$x + 0.8}] $y_low m2 $lower] [list $x $y_high m2 $upper]
     set x [expr {$x + 3.0}]
 }
-set y [expr {[channel [expr {$bottom + max($filter_r_l, $weak_r_l) + 5.0}] $pins] + 1.5}]
+set y [expr {[channel [expr {$bottom + max($filter_r_l, $weak_r_l, $vpco_r_l) + 5.0}] $pins] + 1.5}]
 
 # ---------------------------------------------------------------------------
 # Filter capacitors
@@ -609,11 +614,11 @@ set bar_y [expr {$yc - $half - 0.5}]
 rect m3 [expr {$trunk_x(vss) - $trunk_w(vss) / 2.0}] [expr {$bar_y - 0.6}] [expr {$x - $pitch + $half}] [expr {$bar_y + 0.6}]
 trunk_tap3 vss $bar_y
 
-# The output cascode gate's capacitor returns to vdd instead, through the
+# The output cascode gate's capacitor returns to vpc instead, through the
 # bottom plate's own metal 4 strip at the right.
 place [cap_name $filter_c_w] $x $yc  ;# same device as the bit filters, so both edges track
 lappend pins [list [expr {$x - 0.73}] $yc m4 vpco]
-lappend pins [list [expr {$x + $filter_c_w / 2.0 + 0.67}] $yc m4 vdd]
+lappend pins [list [expr {$x + $filter_c_w / 2.0 + 0.67}] $yc m4 vpc]
 set y [expr {[channel [expr {$yc + $half + 1.0}] $pins] + 1.5}]
 
 # ---------------------------------------------------------------------------
