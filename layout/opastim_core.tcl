@@ -599,7 +599,9 @@ set y [expr {[channel [expr {$bottom + max($filter_r_l, $weak_r_l, $vpco_r_l) + 
 # ---------------------------------------------------------------------------
 # Filter capacitors
 # ---------------------------------------------------------------------------
-# The bottom plates all sit at vss and share one metal 3 bar.
+# The bottom plates all sit at vss and share one metal 3 bar. The generator
+# puts the top plate's centre 0.73 um left of the cell origin and a metal 4
+# strip on the bottom plate 0.67 um right of the plate's half width.
 set half [expr {$filter_c_w / 2.0 + 0.2}]
 set pitch [expr {2 * $half + 3.0}]
 set yc [expr {$y + 1.5 + $half}]
