@@ -5,43 +5,44 @@
 * ---------------------------------------------------------------------------
 * Mirror, ratio 0.94 + 0.0075 trim, trim code 8 is 1.00
 * ---------------------------------------------------------------------------
-* Every current source is the same W=8 L=3 unit, and fractions are stacks of
-* four units in series. A stack carries 0.87 of a quarter unit at code 31
-* but 1.10 at code 1 (body effect and short-channel terms), so the input
-* holds exactly the output's composition at trim code 8 and the ratio there
-* does not move with the level. One fixed stack puts code 0 at 0.94 with
-* the stack share at code 31, and L=3 keeps that share within 0.3 % from
-* 2.8 to 4.2 uA a unit, the code-31 range over the corners.
+* Every current source is the same W=8 L=3.5 unit, and fractions are stacks
+* of four units in series. A stack carries 0.87 of a quarter unit at code 31
+* but about 1.10 at code 1 (body effect and short-channel terms), so the
+* input holds exactly the output's composition at trim code 8 and the ratio
+* there does not move with the level. One fixed stack puts code 0 at 0.94
+* with the stack share at code 31. L=3 to 4 keeps that share flat from 2.8
+* to 4.2 uA a unit, the code-31 range over the corners, and 3.5 centres the
+* trim step between the slow and fast corners.
 .subckt opastim_mirror vg xp vpc en arel arelb trim0 trim1 trim2 trim3 vdd vss
 
 * input sources, 27 units and 9 stacks
-xin0  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin1  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin2  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin3  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin4  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin5  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin6  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin7  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin8  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin9  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin10 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin11 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin12 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin13 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin14 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin15 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin16 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin17 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin18 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin19 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin20 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin21 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin22 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin23 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin24 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin25 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin26 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin0  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin1  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin2  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin3  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin4  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin5  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin6  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin7  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin8  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin9  input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin10 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin11 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin12 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin13 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin14 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin15 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin16 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin17 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin18 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin19 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin20 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin21 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin22 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin23 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin24 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin25 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin26 input vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xins0 input vg vdd vdd opastim_mirror_stack
 xins1 input vg vdd vdd opastim_mirror_stack
 xins2 input vg vdd vdd opastim_mirror_stack
@@ -63,33 +64,33 @@ xic6 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xic7 vg vpc input vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fixed output sources, 27 units and 1 stack
-xout0  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout1  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout2  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout3  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout4  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout5  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout6  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout7  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout8  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout9  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout10 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout11 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout12 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout13 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout14 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout15 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout16 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout17 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout18 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout19 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout20 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout21 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout22 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout23 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout24 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout25 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xout26 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout0  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout1  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout2  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout3  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout4  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout5  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout6  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout7  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout8  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout9  output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout10 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout11 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout12 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout13 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout14 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout15 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout16 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout17 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout18 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout19 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout20 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout21 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout22 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout23 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout24 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout25 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout26 output vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xouts  output vg vdd vdd opastim_mirror_stack
 
 * trim bits, 1, 2, 4 and 8 stacks on gates switched between vg and vdd
@@ -132,6 +133,9 @@ xoc7 xp vpco output vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd
 xreln  vprel arel  vpc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrelp  vprel arelb vpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold  vprel arel  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 37 kOhm against 0.29 pF and the cascode gates: the anodic current reaches
+* half scale 21 to 40 ns after arel, within 1 to 11 ns of the cathodic delay
+* after the DAC bits, and its edge peak stays near 121 uA at the fast corner.
 xrpco  vprel vpco  vss sky130_fd_pr__res_high_po w=0.35 l=40
 xcpco  vpco  vpc   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -144,10 +148,10 @@ xclamp vg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * Stack of four units, a quarter unit
 * ---------------------------------------------------------------------------
 .subckt opastim_mirror_stack drain gate source bulk
-xunit0 middle1 gate source  bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit1 middle2 gate middle1 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit2 middle3 gate middle2 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xunit3 drain   gate middle3 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit0 middle1 gate source  bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit1 middle2 gate middle1 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit2 middle3 gate middle2 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit3 drain   gate middle3 bulk sky130_fd_pr__pfet_g5v0d10v5 w=8 l=3.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends opastim_mirror_stack
 
 * ---------------------------------------------------------------------------

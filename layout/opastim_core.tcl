@@ -32,7 +32,7 @@ set filter_r_l  100
 set filter_c_w  12
 
 set mirror_w        8
-set mirror_l        3
+set mirror_l        3.5
 set cascode_p_w     20
 set cascode_p_l     0.5
 set trim_n_w        1
