@@ -340,7 +340,7 @@ proc rail {net x_right y height} {
 # local:NAME joins its pins on a short segment and goes to no trunk.
 # Returns the top of the channel.
 proc channel {y_base pins} {
-    global trunk_x trunk_w bus_nets track_pitch
+    global trunk_x trunk_w bus_nets track_pitch isolated_nets
     set globals {}
     set locals {}
     foreach pin $pins {
@@ -351,7 +351,8 @@ proc channel {y_base pins} {
             lappend globals $net
         }
     }
-    global isolated_nets
+
+    # tracks in trunk order, the isolated nets last, each after an empty track
     set ordered {}
     foreach net $bus_nets {
         if {$net in $globals && $net ni $isolated_nets} {lappend ordered $net}
