@@ -135,7 +135,7 @@ xrelp  vprel arelb vpc vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xhold  vprel arel  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 37 kOhm against 0.29 pF and the cascode gates: the anodic current reaches
 * half scale 21 to 40 ns after arel, within 1 to 11 ns of the cathodic delay
-* after the DAC bits, and its edge peak stays near 121 uA at the fast corner.
+* after the DAC bits, and the edge peak stays near 122 uA at the fast corner.
 xrpco  vprel vpco  vss sky130_fd_pr__res_high_po w=0.35 l=40
 xcpco  vpco  vpc   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
