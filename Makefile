@@ -5,12 +5,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all proof unit signoff test crossings clean
-all: cosim
+all: cosim layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # whole channel at the typical corner
-proof: cosim
+proof: cosim layout
 	signoff sim signoff/opastim.toml channel --corner typical --out build/proof
 
 # Tcl tests of the trim procedure and bench measurements
@@ -18,7 +19,7 @@ unit:
 	tclsh tests/run.tcl
 
 # sign-off of every configuration, whole
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -28,7 +29,7 @@ test: unit signoff
 
 # block benches at the range crossings, outside CI
 CROSSING_BENCHES ?= bias order wake compliance
-crossings: cosim
+crossings: cosim layout
 	tclsh benches/crossings.tcl $(CROSSING_BENCHES)
 
 clean:

@@ -142,11 +142,6 @@ xcpco  vpco  vpc   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * sleep clamp of the mirror gate
 xclamp vg en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates
-cwire_vg     vg     vss 200f
-cwire_input  input  vss 100f
-cwire_output output vss 100f
-
 .ends opastim_mirror
 
 * ---------------------------------------------------------------------------
