@@ -27,10 +27,11 @@ signoff: cosim layout
 
 test: unit signoff
 
-# block benches at the range crossings, outside CI
-CROSSING_BENCHES ?= bias order wake compliance
+# shortest benches of the core with its cascode bias, and of the stage, at
+# the range crossings, outside CI
 crossings: cosim layout
-	tclsh benches/crossings.tcl $(CROSSING_BENCHES)
+	tclsh benches/crossings.tcl signoff/opastim_core.toml core
+	tclsh benches/crossings.tcl signoff/opastim.toml wake
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # crossings.tcl                  block benches at the range crossings
 # ---------------------------------------------------------------------------
-# Usage: tclsh benches/crossings.tcl BENCH ...
+# Usage: tclsh benches/crossings.tcl CONFIG BENCH ...
 #
 # Runs each bench at slow with 70 C, at fast with 3.3 V, and at typical
 # with the kit's high and with its low resistor and capacitor parameters.
@@ -30,11 +30,13 @@ proc run {log args} {
     return $text
 }
 
-if {[llength $argv] == 0} {
-    fail "name at least one bench"
+if {[llength $argv] < 2} {
+    fail "usage: crossings.tcl CONFIG BENCH ..."
 }
-
-set config signoff/opastim.toml
+set argv [lassign $argv config]
+if {![file isfile $config]} {
+    fail "$config: no such configuration"
+}
 set passives {
     high {parameters_res_high.spice parameters_cap_high.spice res_high__cap_high}
     low  {parameters_res_low.spice  parameters_cap_low.spice  res_low__cap_low}

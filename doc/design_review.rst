@@ -148,7 +148,10 @@ is not built yet and is listed in ``signoff/pending``.
 The first transistor-level cut was read as a netlist and run, and the plan
 for the drawn core was read against it. Rows 15 to 21 come from the first
 cut, rows 22 to 25 from the plan for the drawn core. Finding 26 belongs to
-the channel's model and is entered with it.
+the channel's model and is entered with it. Figures "on the schematic"
+come from one ``signoff sim`` of every row bench at every corner, run on
+the schematic before the core's layout key was set. Figures on the
+extracted core are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -159,4 +162,108 @@ the channel's model and is entered with it.
      - Severity
      - Fix or reason for none
      - Test or run
-@@FINDINGS@@
+   * - 15
+     - The driver saw the DAC off at the bit nets ahead of their 93 kOhm, 0.29
+       pF filters, so at the cathodic start steering opened and ``cweak``
+       closed while the filtered lines still held the units on (about 21 uA for
+       40 ns), and at the cathodic end ``cmain`` opened with the unit still
+       sinking.
+     - major
+     - The core brings the filtered lines ``s0`` to ``s4`` out to the driver,
+       which judges the DAC off through a low-threshold NOR5 and an RC delay of
+       poly resistor and MIM of about 0.6 of the filter's time constant.
+     - ``order`` bench, own row ``dacoff_margin`` (time from the last filtered
+       line through 20 % of vdd to steering opening): 20.8 ns (slow) to 24.4 ns on the
+       schematic. Row ``edge_glitch``.
+   * - 16
+     - No row showed the glitch technique: the fault that closes each main
+       switch with its weak switch left ``edge_peak`` at 88 to 111 uA.
+     - major
+     - Own row ``edge_glitch``: the largest output current within 1 us of any
+       phase edge at code 1 and 31 cycles, into the electrode, at most 20 uA at
+       every corner (``glitch`` bench).
+     - ``edge_glitch``: 7.1, 5.8 and 10.6 uA at typical, slow and fast on the
+       schematic. The planted fault ``main_with_weak`` fails it (20.9 uA at
+       typical and 29.8 uA at fast, ``glitch`` bench with the patch applied).
+   * - 17
+     - The mirror mixed 20/1, 9.4/1 and 1.7/2 devices, so its ratio moved with
+       the current: code 1 with 31 cycles left 4.3 to 8.2 % of net charge.
+     - major
+     - Every current source of the mirror is one W=8 L=3.5 unit. Fractions are
+       stacks of four units in series, and the input holds exactly the output's
+       composition at trim code 8 (27 units and 9 stacks), so that ratio stays
+       1 at every level. 154 units in all, drawn as one array.
+     - Own row ``balance_amplitude1``: 0.063, 0.111 and 0.051 % at typical,
+       slow and fast on the schematic. Own row ``trim_map``.
+   * - 18
+     - One 3.2 us cycle at code 31 left 1.42 % at fast, because the cathodic
+       current rose with the DAC's poly and MIM filter and the anodic one with
+       a 0.5/4 cascode-gate switch.
+     - minor
+     - The output cascode's gate ``vpco`` moves through res_high_po (0.35 x 40)
+       and a 12 x 12 MIM to ``vpc``, the bit filter's kinds of element, and the
+       cathodic equalisation delay is lengthened to match the filter's tail.
+     - Own row ``balance_duration1``: 0.71, 0.64 and 0.72 % at typical, slow
+       and fast on the schematic.
+   * - 19
+     - A phase requested together with ``en`` overshot to 306 uA cathodic and
+       149 uA anodic while ``vcn`` rose.
+     - major
+     - The cascode bias senses ``vcn`` and ``vpc`` against copies of their
+       diodes, ``ready`` passes a 150 ns RC delay, and the DAC steers to ``xn``
+       only after it. The bias stays awake until the DAC is seen off.
+     - Own row ``wake_peak``: 104.6, 93.9 and 116.7 uA at typical, slow and
+       fast on the schematic. ``wake_settling`` 0.75, 0.89 and 0.63 us.
+   * - 20
+     - The main transmission gates opened in under 1 ns with unequal halves
+       (NMOS 20/0.5, PMOS 40/0.5), 36 to 38 uA at code 1 and fast.
+     - minor
+     - Equal 30/0.5 halves, whose charges nearly cancel near ``vret``, and
+       gates driven through poly resistors over 5.6 to 10.3 ns (10 to 90 %),
+       each switch sensed open or closed on both gates.
+     - ``edge_glitch`` (see 16); gate edge times printed by ``order``.
+   * - 21
+     - The driver was 301 lines of single transistors, and a planted fault
+       patched anonymous devices.
+     - minor
+     - ``opastim_gates`` holds the 5 V inverter, NAND, NOR, the low-threshold
+       NOR5, a slow inverter and an RC delay, and the driver is written as
+       those gates.
+     - Read. The planted faults ``main_with_weak`` and ``release_with_weak``
+       patch gate lines.
+   * - 22
+     - At code 1 node X idles near the mirror gate, so the weak switch alone
+       passes current at the cathodic start; a glitch limit set without a run
+       could fail with no fault planted.
+     - major
+     - The limit is 20 uA, between the weak switch's own equalisation (10.4 uA
+       on the first cut at fast) and the fault's 37.3 uA, and the switch repair
+       (20) brought the other edges under it.
+     - ``edge_glitch`` at every corner, ``main_with_weak`` failing it (see 16).
+   * - 23
+     - ``balance_amplitude1`` runs nominal at trim code 8, so it sees only the
+       systematic part; the mirror's threshold mismatch in weak inversion
+       leaves about 1.7 % sigma at code 1 after a code-31 trim.
+     - major
+     - The trim bench runs one code-1 pulse of 31 cycles at the trim code found
+       and prints its net charge as a stretch row for the datasheet.
+     - Stretch row ``trimmed_amplitude1``: 0.004 to 0.999 % over 30 draws
+       (largest 0.999 % at typical) on the schematic.
+   * - 24
+     - Codes 7 and 8 differ in all four bits; with 27 um2 of bit-3 segments the
+       map error at that carry was about 0.57 % at 3 sigma, and the worst of 10
+       draws shows only about 2 sigma.
+     - major
+     - The trim composites are 4 to 32 series units of 28 um2 each, sized for
+       the map at 3 sigma, and the row is judged with ``statistic = "3sigma"``.
+     - Own row ``trim_map`` (``trim_map`` bench, one run a draw, all 16 codes
+       stepped in one transient): at most 0.108 % at 3 sigma of 10 draws, at
+       slow, on the schematic.
+   * - 25
+     - CI would run past 30 minutes with the extracted core under all trim
+       runs, a trim map of one transient per code and draw, and a fault on a
+       sampled row.
+     - major
+     - A CPU budget for every bench, the trim map from one run a draw, no fault
+       aimed at a row with samples.
+     - CI wall time printed by ``.ci/run`` and recorded in the README.
