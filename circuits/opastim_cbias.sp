@@ -51,13 +51,20 @@ xvpcsense vpcdown vpc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.2 ad=0.29 as=
 xvpcref   vpcdown vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=6 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xvpcreset vpcdown enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready = vcn up and vpc down
+* ready = vcn up and vpc down, then held until sleep
+* The hold keeps a kick of vpc at the output cascode's release from taking
+* the DAC off in mid-phase, which cut 250 ns from the anodic phase of the
+* extracted core.
 xvcnupn   vcnup    vcnlow  vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnupp   vcnup    vcnlow  vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreadybna readyb   vcnup   readyb_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreadybnb readyb_1 vpcdown vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreadybpa readyb   vcnup   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreadybpb readyb   vpcdown vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybnc readyb   ready   readyb_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybnd readyb_2 en      vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreadybpa readyb_3 vcnup   vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreadybpb readyb_3 vpcdown vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreadybpc readyb   ready   readyb_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreadybpd readyb   en      readyb_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreadyn   ready    readyb  vss      vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreadyp   ready    readyb  vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

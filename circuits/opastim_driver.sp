@@ -42,7 +42,7 @@ xaclosed    amainlow amainb  aclosed         vdd vss opastim_nor2 wn=2 wp=1
 * the level where a unit's xn device is off. The delay, the same poly and MIM
 * as the bit filter, adds about 0.6 of the filter's time constant.
 xlinesdown  s0 s1 s2 s3 s4   linesdown       vdd vss opastim_sense5
-xdacoff     linesdown        dacoff          vdd vss opastim_delay length=100 side=11
+xdacoff     linesdown        dacoff          vdd vss opastim_delay length=200 side=11
 xbitson     dacoff           bitson          vdd vss opastim_inv
 
 * ===========================================================================
@@ -69,8 +69,11 @@ xsteer      steerb           steer           vdd vss opastim_inv wn=2 wp=4
 xcweaksetb  cathodic steeropen aopen cweaksetb vdd vss opastim_nand3
 xcweakholdb cweak bitson     cweakholdb      vdd vss opastim_nand2
 xcweakon    cweaksetb cweakholdb cweakon     vdd vss opastim_nand2
-xcweakb     cweakon          cweakb          vdd vss opastim_inv
-xcweak      cweakb           cweak           vdd vss opastim_inv
+* Slow gate edges: in the layout the weak gates run beside the main switch
+* gates, which their resistors leave at a high impedance, and a sharp weak
+* edge kicked them by 0.4 V.
+xcweakb     cweakon          cweakb          vdd vss opastim_slowinv length=40
+xcweak      cweakb           cweak           vdd vss opastim_slowinv length=40
 
 * equalisation delay, res_high_po as in the weak switch
 * 470 um and 22 x 22 um, about 340 ns typical. The anodic copy is 400 um.
@@ -101,8 +104,8 @@ xcmainb     cmainon          cmainb          vdd vss opastim_slowinv length=80
 xaweaksetb  anodic steer copen aweaksetb     vdd vss opastim_nand3
 xaweakholdb aweak arelheld   aweakholdb      vdd vss opastim_nand2
 xaweakon    aweaksetb aweakholdb aweakon     vdd vss opastim_nand2
-xaweakb     aweakon          aweakb          vdd vss opastim_inv
-xaweak      aweakb           aweak           vdd vss opastim_inv
+xaweakb     aweakon          aweakb          vdd vss opastim_slowinv length=40
+xaweak      aweakb           aweak           vdd vss opastim_slowinv length=40
 
 * equalisation delay, 400 um and 22 x 22 um: about 295 ns typical and
 * 345 ns slow

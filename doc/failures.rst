@@ -214,3 +214,46 @@ ngspice's default tolerance and a 100 ns maximum step their crossings
 moved by up to 17 ns, so the one-cycle balance changed by 0.6 % with the
 time step alone. The ``balance`` deck now runs at ``reltol=1e-4``, where
 2 ns and 3 ns maximum steps agree.
+
+18. Bias-ready dropped at the anodic start
+==========================================
+
+On the extracted core the one-cycle pulse at code 31 left 7.1 to 12.1 %
+of net charge (``balance`` bench, every corner, first sign-off run with the
+layout). The release of the output cascode kicks ``vpc`` through the
+``vpco`` capacitor, the ``vpc`` ready sense fell for about 110 ns, and the
+driver, which holds the DAC off until ``ready``, took the DAC off for
+250 ns in the middle of the anodic start. The schematic's smaller node
+capacitances had kept the kick under the sense's threshold.
+
+Fix: ``ready`` is held once it is set, until the cascode bias goes back to
+sleep. The figure on the extracted core became 0.36 % at typical and
+0.25 % at slow (``balance`` bench).
+
+19. DAC-off margin on the extracted core
+========================================
+
+The filtered steering lines gained 128 to 325 fF of wiring in the layout,
+so the bit-4 filter's time constant nearly doubled, and at the slow corner
+steering opened 0.9 ns before the last filtered line had fallen through
+20 % of ``vdd`` (``order`` bench, own row ``dacoff_margin``).
+
+Fix: the driver's delay behind the NOR5 sense has twice the resistor
+(200 um). Both phases start about 15 ns later, so their charges move
+together. The margin became 25.9 ns at slow on the extracted core
+(``order`` bench).
+
+20. Weak-switch edges kicked the main switch gates
+==================================================
+
+On the extracted core the code-1 edges reached 16.2 uA at the cathodic end
+and 21.4 uA at the anodic end at fast, against 7.6 and 7.1 uA on the
+schematic (``glitch`` bench). In the layout the weak switches' gate tracks
+run beside the main switches' gate tracks, and the main gates are driven
+through the slow inverters' poly resistors, so a weak gate switching in
+about 1 ns lifted ``amain`` to 3.95 V and ``amainb`` to 0.47 V for a few
+ns, and the main switch's overlaps passed that step to the output.
+
+Fix: the weak switches' gates are driven through slow inverters too (40 um
+of poly resistor). The largest edge current on the extracted core became
+11.2 uA at fast and 8.2 uA at typical (``glitch`` bench).
