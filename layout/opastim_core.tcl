@@ -100,23 +100,18 @@ proc place {cell x y} {
     select clear
 }
 
-# Substrate tap strip under a device row, metal 1 on top
-proc ptap_strip {x1 x2 y} {
-    rect mvpsd  $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li     $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect mvpsc  [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
-    rect mcon   [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
-    rect m1     $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
+# Tap strip under a device row, metal 1 on top: substrate taps (mvpsd,
+# mvpsc) under NMOS rows, well taps (mvnsd, mvnsc) in PMOS rows
+proc tap_strip {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect li         $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact   [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
+    rect mcon       [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
+    rect m1         $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
 }
 
-# Well tap strip of a PMOS row
-proc ntap_strip {x1 x2 y} {
-    rect mvnsd  $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li     $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect mvnsc  [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
-    rect mcon   [expr {$x1 + 0.3}] [expr {$y - 0.17}] [expr {$x2 - 0.3}] [expr {$y + 0.17}]
-    rect m1     $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
-}
+proc ptap_strip {x1 x2 y} { tap_strip mvpsd mvpsc $x1 $x2 $y }
+proc ntap_strip {x1 x2 y} { tap_strip mvnsd mvnsc $x1 $x2 $y }
 
 # ---------------------------------------------------------------------------
 # Device cells

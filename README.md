@@ -12,7 +12,14 @@ sleeps, drawing only leakage, until its sequencer wakes it.
 Each output switch has a weak path (a small transmission gate in series with
 a high-resistance poly resistor) that closes first, so the switch's inner
 node is brought to the electrode voltage before the main switch closes and
-no charge-sharing step reaches the electrode.
+no charge-sharing step reaches the electrode. The main switches' gates
+move over several ns and their equal halves' charges cancel, so at code 1
+no phase edge puts more than about 11 uA into the electrode.
+
+The core (the DAC's 34 units with their bit-line filters, the mirror of one
+unit PMOS device with its trim composites, and the switches) is drawn by a
+Magic Tcl script in common-centroid arrays, and every row simulates its
+extracted layout. The other blocks stay schematics.
 
 ```
   vdd 3.3-3.6 V                                   vccd 1.6-1.95 V
@@ -22,8 +29,8 @@ no charge-sharing step reaches the electrode.
  | beta multiplier|               |  opastim_lshift  (x8, vccd -> vdd)    |   out
  | and start-up   |               |  opastim_driver  (edge order, locks)  |---+
  +----------------+               |  opastim_cbias   (cascode bias, sleep)|   |
-                                  |  opastim_core    (DAC, mirror, trim,  |  [4k]
- +----------------+  en cath anod |                   switches)           |   |
+                                  |  opastim_core    (drawn: DAC, mirror, |  [4k]
+ +----------------+  en cath anod |                   trim, switches)     |   |
  | opastim_seq    |-------------->|                                       | [25n]
  | SystemVerilog  |  code[4:0]    +---------------------------------------+   |
  +----------------+                     ^ trim[3:0] (vdd-level pins)        vret
@@ -32,34 +39,24 @@ no charge-sharing step reaches the electrode.
 
 ## 1 Results
 
-The table gives the figures of a whole sign-off run (`signoff run
-signoff/opastim.toml` inside `.ci/run` on a clean clone, 481 s wall time on
-8 cores), all from schematics with estimated wire loads, with the worst
-corner or sample named. No figure comes from a layout or from the model
-yet. The corners are typical (tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high
-resistors and capacitors) and fast (ff, 3.6 V, 70 C, low resistors and
-capacitors). Every deck runs with gear integration, because trapezoidal
-integration left a drift of a few percent in the current of an ideal
-source holding the output.
+The table gives each row's worst figure over the corners and mismatch
+samples, with the corner (and sample) where it falls. The schematic column
+comes from one `signoff sim` of every row bench at every corner at commit
+c099a93, on schematics with estimated wire loads. The extracted column
+comes from the sign-off run of `.ci/run` on a clean clone at commit
+@@COMMIT@@ (@@WALL@@ s wall time on 8 cores), where `opastim_core` is its
+extracted layout (capacitance only) and the other blocks are schematics.
+Three repairs were made between the two runs, for faults that only the
+extracted core showed (failure notes 18 to 20), so the schematic column
+predates them. No figure comes from the model yet. The corners are typical
+(tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high resistors and capacitors)
+and fast (ff, 3.6 V, 70 C, low resistors and capacitors). Every deck runs
+with gear integration, because trapezoidal integration left a drift of a
+few percent in the current of an ideal source holding the output.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Cathodic phase charge, code 31, 31 cycles, typical (`function_typical`) | 9.42 to 10.42 nC | 9.715 nC | typical |
-| The same at every corner (`function_corners`) | 7.94 to 11.90 nC | 8.608 to 10.849 nC | slow, fast |
-| Peak output current at any edge (`edge_peak`) | at most 125 uA | 111.6 uA | fast |
-| Balance after trim, 10 samples (`charge_balance`) | at most 1 % | 0.417 % | typical, sample 5 |
-| Balance at trim code 8, 10 samples (stretch) | printed | 0.04 to 3.39 % | every corner |
-| Net charge after two pulses (stretch) | printed | 0.37 to 0.76 % | typical, fast |
-| Wake from enable to 2 % (`wake_settling`) | at most 2 us | 0.503 us | slow |
-| Compliance at vret +-0.9 V (`compliance`) | at most 3 % | 0.441 % | typical |
-| Sleep current of the stage (`sleep_current`) | at most 100 nA | 8.27 nA | fast |
-| Supply current, code 31 anodic (`supply_current`) | at most 460 uA | 232.5 uA | typical |
-| Bias start-up, 1 us and 1 ms ramps (`bias_startup`) | at most 20 us (5 us stretch) | 1.52 us | slow |
-| Net charge, code 31, one cycle (own row) | at most 1 % | 1.42 % (missed) | fast |
-| Net charge, code 1, 31 cycles (own row) | at most 1 % | 8.21 % (missed) | slow |
-| Output current with vccd absent for 50 us (own row) | at most 1 nA | 0.001 nA | fast, 3 samples |
-| Stage supply with vccd absent (own row) | at most 100 nA | 7.9 nA | fast, 3 samples |
-| DNL, model agreement, sequencer bench, reset, flow | as locked | not built | pending |
+| Row | Limit | Schematic | Extracted core | Where (extracted) |
+|---|---|---|---|---|
+@@ROWS@@
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending` with their reasons. The design
@@ -67,23 +64,38 @@ failures met so far, with their causes and fixes, are in
 `doc/failures.rst`, and the design review's findings with the runs that
 cover them in `doc/design_review.rst`.
 
-Block benches that no row uses are left out of the sign-off run and are run
-by hand with `signoff sim signoff/opastim.toml BENCH --corner NAME`: `bias`
-(the reference current), `order` (the driver's edge delays and interlock
-gaps) and `lshift_powerup` (the shifters with `vccd` absent).
+The drawn core is 259 by 745 um (192,900 um2). Its own configuration,
+`signoff/opastim_core.toml`, passes DRC (KLayout and Magic), LVS and
+extraction, and its planted fault (a DAC unit wired to the wrong bit line)
+fails LVS. Its two rows, the code-31 sink current and the mirror ratio at
+trim code 8, are met with the extracted core (87.1 to 109.7 uA and 1.0005
+to 1.0010), but signoff holds them open because the bench drives the core
+through the bias and cascode bias, which are not drawn; both stand in
+`signoff/pending`.
+
+![Layout of opastim_core](doc/opastim_core_layout.png)
+
+The two block benches that no row uses, `bias` (the reference current) and
+`lshift_powerup` (the shifters with `vccd` absent), are run by hand with
+`signoff sim signoff/opastim.toml BENCH --corner NAME`. `make crossings`
+runs the core's and the stage's shortest benches at slow with 70 C, fast
+with 3.3 V and typical with high and with low passives, outside CI.
 
 ## 2 Use
 
-Two commands cover the project:
+These commands cover the project:
 
 | Command | What it does |
 |---|---|
 | `make proof` | runs the whole channel (bias, stage and the sequencer RTL through d_cosim and Verilator) at the typical corner and prints its figures |
 | `make test` | runs everything that CI runs: the Tcl unit tests, then `signoff run` on each configuration in `signoff/`, whole |
 | `make unit` | runs the Tcl tests of the trim procedure and the bench measurements alone |
+| `make layout` | builds the core's GDS from `layout/opastim_core.tcl` into `build/layout/` |
+| `make crossings` | runs the core's and the stage's shortest benches at the range crossings |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45, Verilator, tclsh 8.6 and the SKY130 PDK under `$PDK_ROOT`.
+with ngspice 45, Verilator, Magic, Netgen, KLayout, tclsh 8.6 and the
+SKY130 PDK under `$PDK_ROOT`.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -100,7 +112,8 @@ and prints the trim code:
 | `circuits/` | one subcircuit a file (the core's DAC, mirror and switches have files of their own) |
 | `rtl/` | `opastim_seq.sv`, the phase sequencer |
 | `benches/` | ngspice decks, the trim command bench, the d_cosim wrapper and its glue |
+| `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
 | `tests/` | Tcl tests, their cases and the planted faults |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes, the layout picture and its script |
