@@ -40,7 +40,8 @@ xaclosed    amainlow amainb  aclosed         vdd vss opastim_nor2 wn=2 wp=1
 * DAC off, seen on the filtered steering lines
 * The sense trips near the NMOS threshold, which at the slow corner is above
 * the level where a unit's xn device is off. The delay, the same poly and MIM
-* as the bit filter, adds about 0.6 of the filter's time constant.
+* as the bit filter, adds about 30 ns, because in the layout bit 4's line
+* carries 325 fF of wiring beside its 290 fF filter capacitor.
 xlinesdown  s0 s1 s2 s3 s4   linesdown       vdd vss opastim_sense5
 xdacoff     linesdown        dacoff          vdd vss opastim_delay length=200 side=11
 xbitson     dacoff           bitson          vdd vss opastim_inv

@@ -43,9 +43,9 @@ is not built yet and is listed in ``signoff/pending``.
      - ``channel`` ``edge_peak`` at every corner, and the gaps printed by
        the ``order`` block bench. The planted fault ``release_with_weak``
        (the anodic cascode released with the weak switch) fails
-       ``edge_peak`` (192.6 uA at typical). The planted fault
-       ``main_with_weak`` (each main switch closed with its weak switch) is
-       not caught by the whole-channel bench and is a listed miss. A fault
+       ``edge_peak`` (192.6 uA at typical). The planted fault ``main_with_weak`` (each main switch closed with
+       its weak switch) is not caught by the whole-channel bench at code 31
+       and fails the code-1 row ``edge_glitch`` instead (finding 16). A fault
        that only removed the interlock left the peak at 112.7 uA in a
        stage run at fast, because the cathodic switches open within 2 ns,
        so it is not planted.
@@ -79,8 +79,9 @@ is not built yet and is listed in ``signoff/pending``.
      - Segments are copies of one device, with their size and the fixed
        part set by block runs of the map at the three corners (see the
        failure notes). Step 0.0070 to 0.0074 against 0.0075.
-     - ``trim`` with 10 samples at every corner. A trim-map bench over all
-       16 codes is later.
+     - ``trim`` with 10 samples at every corner. The segments were
+       replaced by composites of the mirror's unit device (findings 17 and
+       24), and own row ``trim_map`` judges all 16 codes.
    * - 7
      - A start-up that fails on the 1 ms ramp leaves picoamps as the final
        value, so the settling figure reads 0 and passes.
@@ -115,8 +116,9 @@ is not built yet and is listed in ``signoff/pending``.
      - A configuration of kind models alone gives a drawn core no DRC or
        LVS.
      - minor
-     - The drawn core will get its own configuration of kind analog.
-     - Later, with the layout.
+     - The drawn core has its own configuration of kind analog.
+     - ``signoff run`` of ``signoff/opastim_core.toml``: DRC (KLayout and
+       Magic), LVS and extraction pass, and the layout fault fails LVS.
    * - 12
      - The output-resistance and DNL budgets were off by a factor.
      - minor
@@ -150,8 +152,9 @@ for the drawn core was read against it. Rows 15 to 21 come from the first
 cut, rows 22 to 25 from the plan for the drawn core. Finding 26 belongs to
 the channel's model and is entered with it. Figures "on the schematic"
 come from one ``signoff sim`` of every row bench at every corner, run on
-the schematic before the core's layout key was set. Figures on the
-extracted core are in the README.
+the schematic with estimated wire loads before the core's layout key was
+set. Figures "on the extracted core" come from the sign-off run of
+``.ci/run`` named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +174,12 @@ extracted core are in the README.
      - major
      - The core brings the filtered lines ``s0`` to ``s4`` out to the driver,
        which judges the DAC off through a low-threshold NOR5 and an RC delay of
-       poly resistor and MIM of about 0.6 of the filter's time constant.
+       poly resistor and MIM.
      - ``order`` bench, own row ``dacoff_margin`` (time from the last filtered
        line through 20 % of vdd to steering opening): 20.8 ns (slow) to 24.4 ns on the
-       schematic. Row ``edge_glitch``.
+       schematic, 26.0 ns (slow) to 37.1 ns on the extracted core once the
+       delay had been doubled for the layout's filter loads (failure note 19).
+       Row ``edge_glitch``.
    * - 16
      - No row showed the glitch technique: the fault that closes each main
        switch with its weak switch left ``edge_peak`` at 88 to 111 uA.
@@ -182,9 +187,9 @@ extracted core are in the README.
      - Own row ``edge_glitch``: the largest output current within 1 us of any
        phase edge at code 1 and 31 cycles, into the electrode, at most 20 uA at
        every corner (``glitch`` bench).
-     - ``edge_glitch``: 7.1, 5.8 and 10.6 uA at typical, slow and fast on the
-       schematic. The planted fault ``main_with_weak`` fails it (20.9 uA at
-       typical and 29.8 uA at fast, ``glitch`` bench with the patch applied).
+     - ``edge_glitch``: 7.1, 5.8 and 10.6 uA at typical, slow and fast on
+       the schematic, at most 11.2 uA (fast) on the extracted core. The planted fault ``main_with_weak``
+       fails it: 25.2 uA at fast on the extracted core (sign-off run).
    * - 17
      - The mirror mixed 20/1, 9.4/1 and 1.7/2 devices, so its ratio moved with
        the current: code 1 with 31 cycles left 4.3 to 8.2 % of net charge.
@@ -193,8 +198,9 @@ extracted core are in the README.
        stacks of four units in series, and the input holds exactly the output's
        composition at trim code 8 (27 units and 9 stacks), so that ratio stays
        1 at every level. 154 units in all, drawn as one array.
-     - Own row ``balance_amplitude1``: 0.063, 0.111 and 0.051 % at typical,
-       slow and fast on the schematic. Own row ``trim_map``.
+     - Own row ``balance_amplitude1``: 0.063, 0.111 and 0.051 % at
+       typical, slow and fast on the schematic, at most 0.241 % (slow) on the
+       extracted core. Own row ``trim_map``.
    * - 18
      - One 3.2 us cycle at code 31 left 1.42 % at fast, because the cathodic
        current rose with the DAC's poly and MIM filter and the anodic one with
@@ -203,8 +209,9 @@ extracted core are in the README.
      - The output cascode's gate ``vpco`` moves through res_high_po (0.35 x 40)
        and a 12 x 12 MIM to ``vpc``, the bit filter's kinds of element, and the
        cathodic equalisation delay is lengthened to match the filter's tail.
-     - Own row ``balance_duration1``: 0.71, 0.64 and 0.72 % at typical, slow
-       and fast on the schematic.
+     - Own row ``balance_duration1``: 0.71, 0.64 and 0.72 % at
+       typical, slow and fast on the schematic, at most 0.437 % (fast) on the
+       extracted core.
    * - 19
      - A phase requested together with ``en`` overshot to 306 uA cathodic and
        149 uA anodic while ``vcn`` rose.
@@ -212,8 +219,10 @@ extracted core are in the README.
      - The cascode bias senses ``vcn`` and ``vpc`` against copies of their
        diodes, ``ready`` passes a 150 ns RC delay, and the DAC steers to ``xn``
        only after it. The bias stays awake until the DAC is seen off.
-     - Own row ``wake_peak``: 104.6, 93.9 and 116.7 uA at typical, slow and
-       fast on the schematic. ``wake_settling`` 0.75, 0.89 and 0.63 us.
+     - Own row ``wake_peak``: 104.6, 93.9 and 116.7 uA at
+       typical, slow and fast on the schematic, at most 121.7 uA (fast) on the
+       extracted core. ``wake_settling`` at most 0.89 us on the schematic and
+       1.02 us on the extracted core (slow).
    * - 20
      - The main transmission gates opened in under 1 ns with unequal halves
        (NMOS 20/0.5, PMOS 40/0.5), 36 to 38 uA at code 1 and fast.
@@ -247,8 +256,8 @@ extracted core are in the README.
      - major
      - The trim bench runs one code-1 pulse of 31 cycles at the trim code found
        and prints its net charge as a stretch row for the datasheet.
-     - Stretch row ``trimmed_amplitude1``: 0.004 to 0.999 % over 30 draws
-       (largest 0.999 % at typical) on the schematic.
+     - Stretch row ``trimmed_amplitude1``: 0.004 to 0.999 % over 30 draws on
+       the schematic, 0.038 to 1.128 % on the extracted core.
    * - 24
      - Codes 7 and 8 differ in all four bits; with 27 um2 of bit-3 segments the
        map error at that carry was about 0.57 % at 3 sigma, and the worst of 10
@@ -257,8 +266,8 @@ extracted core are in the README.
      - The trim composites are 4 to 32 series units of 28 um2 each, sized for
        the map at 3 sigma, and the row is judged with ``statistic = "3sigma"``.
      - Own row ``trim_map`` (``trim_map`` bench, one run a draw, all 16 codes
-       stepped in one transient): at most 0.108 % at 3 sigma of 10 draws, at
-       slow, on the schematic.
+       stepped in one transient): at most 0.108 % at 3 sigma of 10 draws, at slow, on the
+       schematic, and 0.145 % on the extracted core, close to the limit.
    * - 25
      - CI would run past 30 minutes with the extracted core under all trim
        runs, a trim map of one transient per code and draw, and a fault on a
@@ -266,4 +275,5 @@ extracted core are in the README.
      - major
      - A CPU budget for every bench, the trim map from one run a draw, no fault
        aimed at a row with samples.
-     - CI wall time printed by ``.ci/run`` and recorded in the README.
+     - CI wall time printed by ``.ci/run`` and recorded in the README:
+       1528 s on 8 cores with the extracted core.

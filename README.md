@@ -44,7 +44,7 @@ samples, with the corner (and sample) where it falls. The schematic column
 comes from one `signoff sim` of every row bench at every corner at commit
 c099a93, on schematics with estimated wire loads. The extracted column
 comes from the sign-off run of `.ci/run` on a clean clone at commit
-@@COMMIT@@ (@@WALL@@ s wall time on 8 cores), where `opastim_core` is its
+dd897f7 (1528 s wall time on 8 cores), where `opastim_core` is its
 extracted layout (capacitance only) and the other blocks are schematics.
 Three repairs were made between the two runs, for faults that only the
 extracted core showed (failure notes 18 to 20), so the schematic column
@@ -56,13 +56,39 @@ few percent in the current of an ideal source holding the output.
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) |
 |---|---|---|---|---|
-@@ROWS@@
+| Cathodic phase charge, code 31, 31 cycles, typical (`function_typical`) | 9.42 to 10.42 nC | 9.703 nC | 9.692 nC | typical |
+| The same at every corner (`function_corners`) | 7.94 to 11.90 nC | 8.595 to 10.838 nC | 8.584 to 10.825 nC | slow, fast |
+| Peak output current at any edge, code 31 (`edge_peak`) | at most 125 uA | 121.6 uA | 118.9 uA | fast |
+| Balance after trim, 10 samples (`charge_balance`) | at most 1 % | 0.482 % | 0.385 % | fast, sample 1 |
+| Balance at trim code 8, 10 samples (stretch) | printed | 0.007 to 0.469 % | 0.023 to 0.726 % | every corner |
+| Net charge after two pulses (stretch) | printed | 0.131 to 0.213 % | 0.106 to 0.199 % | every corner |
+| Wake from enable to 2 % (`wake_settling`) | at most 2 us | 0.892 us | 1.022 us | slow |
+| Compliance at vret +-0.9 V (`compliance`) | at most 3 % | 0.162 % | 0.162 % | typical |
+| Sleep current of the stage (`sleep_current`) | at most 100 nA | 10.5 nA | 10.5 nA | fast |
+| Supply current, code 31 anodic (`supply_current`) | at most 460 uA | 242.8 uA | 242.8 uA | typical |
+| Bias start-up, 1 us and 1 ms ramps (`bias_startup`) | at most 20 us (5 us stretch) | 1.48 us | 1.51 us | slow |
+| Net charge, code 31, one cycle (own row `balance_duration1`) | at most 1 % | 0.721 % | 0.437 % | fast |
+| Net charge, code 1, 31 cycles (own row `balance_amplitude1`) | at most 1 % | 0.111 % | 0.241 % | slow |
+| Largest current within 1 us of a phase edge, code 1 (own row `edge_glitch`) | at most 20 uA | 10.6 uA | 11.2 uA | fast |
+| Largest current with a phase requested together with `en` (own row `wake_peak`) | at most 125 uA | 116.7 uA | 121.7 uA | fast |
+| DAC seen off before steering opens (own row `dacoff_margin`) | at least 0 ns | 20.8 ns | 26.0 ns | slow |
+| Trim map, each code's ratio to code 8 against the map, 10 samples (own row `trim_map`) | at most 0.15 % at 3 sigma | 0.108 % | 0.145 % | slow |
+| Code-1 balance after the code-31 trim, 10 samples (stretch) | printed | 0.004 to 0.999 % | 0.038 to 1.128 % | every corner |
+| Output current with vccd absent for 50 us, 3 samples (own row) | at most 1 nA | 0.0016 nA | 0.012 nA | typical, sample 2 |
+| Stage supply with vccd absent, 3 samples (own row) | at most 100 nA | 10.0 nA | 10.1 nA | fast, sample 1 |
+| DNL, model agreement, sequencer bench, reset, flow | as locked | not built | not built | pending |
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending` with their reasons. The design
 failures met so far, with their causes and fixes, are in
 `doc/failures.rst`, and the design review's findings with the runs that
 cover them in `doc/design_review.rst`.
+
+The planted faults are caught in the same run: `no_startup` fails
+`bias_startup` (1000 us, the bench's figure for a bias that never starts),
+`main_with_weak` fails `edge_glitch` (25.2 uA at fast) and
+`release_with_weak` fails `edge_peak` (265.3 uA at fast). The core's layout
+fault fails LVS.
 
 The drawn core is 259 by 745 um (192,900 um2). Its own configuration,
 `signoff/opastim_core.toml`, passes DRC (KLayout and Magic), LVS and
