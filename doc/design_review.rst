@@ -277,3 +277,49 @@ set. Figures "on the extracted core" come from the sign-off run of
        aimed at a row with samples.
      - CI wall time printed by ``.ci/run`` and recorded in the README:
        1528 s on 8 cores with the extracted core.
+
+3. Range crossings
+==================
+
+The specification's ranges also allow a slow process when hot, a fast one
+at the low supply, and passives at either end against typical transistors.
+``make crossings`` runs the shortest bench of the core with its cascode
+bias (``core``: code-31 sink current and the mirror ratio at trim code 8,
+output held at ``vret``) and of the stage (``wake``) there, outside CI, on
+the extracted core at commit da4b0a3. The passive cases rerun signoff's
+typical deck with the kit's high or low resistor and capacitor parameter
+files in place of the nominal ones. The table lists what that run printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Core sink (uA)
+     - Core ratio
+     - Wake settling (us)
+     - Wake peak (uA)
+   * - slow, 70 C
+     - 98.2
+     - 1.0005
+     - 0.99
+     - 105.2
+   * - fast, 3.3 V
+     - 109.7
+     - 1.0007
+     - 0.74
+     - 119.6
+   * - typical, high passives
+     - 89.5
+     - 1.0006
+     - 0.99
+     - 98.1
+   * - typical, low passives
+     - 109.0
+     - 1.0005
+     - 0.76
+     - 118.3
+
+Every figure meets its row's limit (83 to 115 uA and 0.99 to 1.01 for the
+core, 2 us and 125 uA for ``wake``), so no case was added as a row. The
+bias, the shifters and the driver were run at the same crossings with the
+first cut. The other benches were not run at the crossings.
