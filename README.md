@@ -46,6 +46,11 @@ c099a93, on schematics with estimated wire loads. The extracted column
 comes from the sign-off run of `.ci/run` on a clean clone at commit
 dd897f7 (1528 s wall time on 8 cores), where `opastim_core` is its
 extracted layout (capacitance only) and the other blocks are schematics.
+The last run of `.ci/run`, on a clean clone at commit 79aa8c2 (layout script
+tidied, documents), passed with the same verdicts in 2111 s, over the
+30-minute aim for CI. The `wake`, `balance` and `compliance` benches take
+more CPU on the extracted core than their budgets, and are the ones to
+shorten.
 Three repairs were made between the two runs, for faults that only the
 extracted core showed (failure notes 18 to 20), so the schematic column
 predates them. No figure comes from the model yet. The corners are typical
