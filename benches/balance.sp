@@ -1,6 +1,6 @@
 opastim small-pulse balance bench
 * ---------------------------------------------------------------------------
-* balance.sp                     net charge at amplitude 1 and at duration 1
+* balance.sp                     net charge and peak of a one-cycle pulse
 * ---------------------------------------------------------------------------
 .include ../circuits/opastim_stage.sp
 .include sequencer.inc
@@ -10,27 +10,24 @@ opastim small-pulse balance bench
 vdd  vdd  0 pwl 0 0 1u {vdd}
 vccd vccd 0 pwl 0 0 1u {vccd}
 
-* clock 312.5 kHz and controls, through a cell's drive. The first pulse is
-* amplitude 31 for one cycle, the second amplitude 1 for 31 cycles.
+* clock 312.5 kHz and controls through a cell's drive, one pulse at
+* amplitude 31 for one cycle
 vclk   clk_s   0 pulse 0 {vccd} 1.6u 1n 1n 1.599u 3.2u
 vrst   rst_s   0 pwl 0 0 4u 0 4.001u {vccd}
 vstart start_s 0 pwl 0 0 8.1u 0 8.101u {vccd} 11.3u {vccd} 11.301u 0
-+ 30.5u 0 30.501u {vccd} 33.7u {vccd} 33.701u 0
-vhigh  high_s  0 pwl 0 0 20u 0 20.001u {vccd}
-vlow   low_s   0 pwl 0 {vccd} 20u {vccd} 20.001u 0
 rclk   clk_s   clk   1.5k
 rrst   rst_s   rst_n 1.5k
 rstart start_s start 1.5k
-ra0 vccd   amplitude0 1.5k
-ra1 low_s  amplitude1 1.5k
-ra2 low_s  amplitude2 1.5k
-ra3 low_s  amplitude3 1.5k
-ra4 low_s  amplitude4 1.5k
-rd0 vccd   duration0 1.5k
-rd1 high_s duration1 1.5k
-rd2 high_s duration2 1.5k
-rd3 high_s duration3 1.5k
-rd4 high_s duration4 1.5k
+ra0 vccd amplitude0 1.5k
+ra1 vccd amplitude1 1.5k
+ra2 vccd amplitude2 1.5k
+ra3 vccd amplitude3 1.5k
+ra4 vccd amplitude4 1.5k
+rd0 vccd duration0 1.5k
+rd1 0    duration1 1.5k
+rd2 0    duration2 1.5k
+rd3 0    duration3 1.5k
+rd4 0    duration4 1.5k
 
 xsequencer clk rst_n start amplitude0 amplitude1 amplitude2 amplitude3 amplitude4
 + duration0 duration1 duration2 duration3 duration4
@@ -55,7 +52,7 @@ celec electrode vret 25n
 * default tolerance their crossings moved by up to 17 ns, which is 0.6 % of a
 * one-cycle pulse.
 .options reltol=1e-4
-.tran 20n 245u 0 100n
+.tran 20n 28u 0 100n
 .save i(vprobe)
 
 .control
@@ -63,12 +60,14 @@ run
 let icath = (i(vprobe) - abs(i(vprobe))) / 2
 meas tran qcath_short integ icath from=0 to=28u
 meas tran qnet_short  integ i(vprobe) from=0 to=28u
-meas tran qcath_small integ icath from=28u to=245u
-meas tran qnet_small  integ i(vprobe) from=28u to=245u
+meas tran imax max i(vprobe) from=0 to=28u
+meas tran imin min i(vprobe) from=0 to=28u
 let duration1_pct = 100 * abs(qnet_short) / abs(qcath_short)
-let amplitude1_pct = 100 * abs(qnet_small) / abs(qcath_small)
 let charge_short_pc = abs(qcath_short) * 1e12
-let charge_small_pc = abs(qcath_small) * 1e12
-print charge_short_pc duration1_pct charge_small_pc amplitude1_pct
+let peak_ua = abs(imax) * 1e6
+if abs(imin) > abs(imax)
+  let peak_ua = abs(imin) * 1e6
+end
+print charge_short_pc duration1_pct peak_ua
 .endc
 .end

@@ -39,7 +39,7 @@ vstep force vret pwl 0 0 23u 0 23.1u 0.9 33u 0.9 33.1u -0.9 43u -0.9 43.1u 0
 + 53u 0 53.1u 0.9 63u 0.9 63.1u -0.9 73.2u -0.9
 vout out force 0
 
-.tran 5n 74u
+.tran 5n 74u 0 100n
 .save i(vout)
 
 .control

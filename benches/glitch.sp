@@ -1,6 +1,6 @@
 opastim edge-glitch bench
 * ---------------------------------------------------------------------------
-* glitch.sp                      output current at the phase edges, code 1
+* glitch.sp                      edge current and net charge at code 1
 * ---------------------------------------------------------------------------
 .include ../circuits/opastim_stage.sp
 .include sequencer.inc
@@ -49,7 +49,7 @@ celec electrode vret 25n
 
 .csparam half = {vccd / 2}
 
-.tran 5n 216u 0 20n
+.tran 5n 216u 0 100n
 .save i(vprobe) v(cath) v(anod)
 
 .control
@@ -82,6 +82,13 @@ let peaks[1] = cath_off_ua
 let peaks[2] = anod_on_ua
 let peaks[3] = anod_off_ua
 let glitch_ua = vecmax(peaks)
-print glitch_ua
+
+* net charge of the pulse, share of its cathodic charge
+let icath = (i(vprobe) - abs(i(vprobe))) / 2
+meas tran qcath integ icath from=0 to=216u
+meas tran qnet  integ i(vprobe) from=0 to=216u
+let amplitude1_pct = 100 * abs(qnet) / abs(qcath)
+let charge_small_pc = abs(qcath) * 1e12
+print glitch_ua charge_small_pc amplitude1_pct
 .endc
 .end

@@ -35,7 +35,7 @@ vret vret 0 pwl 0 0 1u {vdd/2}
 relec out electrode 4k
 celec electrode vret 25n
 
-.tran 10n 100u
+.tran 10n 100u 0 1u
 .save i(vdd) i(vccd)
 
 .control

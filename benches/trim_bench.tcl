@@ -30,18 +30,28 @@ foreach path [list $header $netlist $stage] {
 file mkdir $folder
 
 # ---------------------------------------------------------------------------
-# Pulse timing
+# Timing
 # ---------------------------------------------------------------------------
-# One 3.2 us wake cycle, then 31 cycles of each phase. Wake waits 30 us
-# for the bias, which must settle within 20 us of the supply ramp.
+# The pulses run one 3.2 us wake cycle, then 31 cycles of each phase. Wake
+# waits 30 us for the bias, which must settle within 20 us of the supply
+# ramp. The production measurement holds the output at vret, where the
+# currents settle within a few microseconds, so it runs 20 us phases and
+# averages their last 10 us.
 
-set cycle          3.2e-6
-set cycles         31
-set wake_time      30e-6
-set cathodic_time  [expr {$wake_time + $cycle}]
-set anodic_time    [expr {$cathodic_time + $cycles * $cycle}]
-set end_time       [expr {$anodic_time + $cycles * $cycle}]
-set stop_time      [expr {$end_time + 15e-6}]
+set cycle  3.2e-6
+set cycles 31
+
+proc schedule {wake phase tail} {
+    global cycle
+    set cathodic [expr {$wake + $cycle}]
+    set anodic   [expr {$cathodic + $phase}]
+    set end      [expr {$anodic + $phase}]
+    return [dict create wake $wake cathodic $cathodic anodic $anodic \
+        end $end stop [expr {$end + $tail}]]
+}
+
+set measurement    [schedule 10e-6 20e-6 1e-6]
+set pulse          [schedule 30e-6 [expr {$cycles * $cycle}] 15e-6]
 set average_window 10e-6
 set time_step      20e-9
 set maximum_step   200e-9
@@ -71,21 +81,19 @@ proc trim_bits {code} {
 # netlist and one mismatch draw.
 
 proc netlist_text {title} {
-    global header netlist stage held_ohm middle_code
-    global wake_time cathodic_time anodic_time end_time
+    global header netlist stage held_ohm middle_code measurement
 
     set trim [trim_bits $middle_code]
     set sequence {}
-    foreach {source rise fall} [list \
-            ven   $wake_time     $end_time \
-            vcath $cathodic_time $anodic_time \
-            vanod $anodic_time   $end_time] {
-        set edges [list [seconds $rise] [seconds [expr {$rise + 1e-9}]] \
-                        [seconds $fall] [seconds [expr {$fall + 1e-9}]]]
-        lappend sequence [format "%-5s %-11s 0 pwl(0 0 %s 0 %s {vccd} %s {vccd} %s 0)" \
-            $source [string range $source 1 end]_source {*}$edges]
+    foreach {source rise fall} {
+            ven   wake_time     end_time
+            vcath cathodic_time anodic_time
+            vanod anodic_time   end_time} {
+        lappend sequence [format "%-5s %-11s 0 pwl(0 0 {%s} 0 {%s+1e-9} {vccd} {%s} {vccd} {%s+1e-9} 0)" \
+            $source [string range $source 1 end]_source $rise $rise $fall $fall]
     }
     set sequence [join $sequence \n]
+    set timing [timing_parameters $measurement]
 
     return [subst -nocommands {$title
 .include "$header"
@@ -94,6 +102,7 @@ proc netlist_text {title} {
 
 .param rtester=$held_ohm
 .param $trim
+.param $timing
 .param upper_bits=1
 
 * Supplies
@@ -113,7 +122,8 @@ celectrode electrode vret 25n
 rtester    out vret {rtester}
 
 * Sequence at code 31, or code 1 with upper_bits=0, vccd level through
-* 2 kOhm with 1 ns edges
+* 2 kOhm with 1 ns edges. Its times are parameters, so the measurement and
+* the pulses share one netlist.
 $sequence
 eupper upper_source 0 en_source 0 {upper_bits}
 ren    en_source    en    2k
@@ -137,15 +147,24 @@ rtrim3 trim3_source trim3 10k
 }]
 }
 
-proc transient {} {
-    global time_step stop_time maximum_step
-    return "tran [seconds $time_step] [seconds $stop_time] 0 [seconds $maximum_step]"
+proc timing_parameters {times} {
+    set settings {}
+    foreach name {wake cathodic anodic end} {
+        lappend settings ${name}_time=[seconds [dict get $times $name]]
+    }
+    return [join $settings]
+}
+
+proc transient {times} {
+    global time_step maximum_step
+    return "tran [seconds $time_step] [seconds [dict get $times stop]] 0 [seconds $maximum_step]"
 }
 
 proc current_measures {suffix} {
-    global anodic_time end_time average_window
+    global measurement average_window
     set lines {}
-    foreach {phase to} [list cathodic $anodic_time anodic $end_time] {
+    foreach {phase to} [list cathodic [dict get $measurement anodic] \
+                             anodic   [dict get $measurement end]] {
         set from [seconds [expr {$to - $average_window}]]
         lappend lines "meas tran i_${phase}$suffix avg i(vprobe) from=$from to=[seconds $to]"
     }
@@ -153,36 +172,86 @@ proc current_measures {suffix} {
 }
 
 proc charge_measures {suffix} {
-    global wake_time anodic_time stop_time
+    global pulse
+    set wake     [seconds [dict get $pulse wake]]
+    set anodic   [seconds [dict get $pulse anodic]]
+    set stop     [seconds [dict get $pulse stop]]
     return [join [list \
-        "meas tran q_cathodic$suffix integ i(vprobe) from=[seconds $wake_time] to=[seconds $anodic_time]" \
-        "meas tran q_anodic$suffix integ i(vprobe) from=[seconds $anodic_time] to=[seconds $stop_time]"] \n]
+        "meas tran q_cathodic$suffix integ i(vprobe) from=$wake to=$anodic" \
+        "meas tran q_anodic$suffix integ i(vprobe) from=$anodic to=$stop"] \n]
 }
 
-proc write_deck {name title control} {
+proc write_deck {name title} {
     global folder
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel [netlist_text $title]
-    puts $channel ".control\nset num_threads=1\nsave vprobe#branch\n$control\n.endc\n.end"
+    puts $channel ".end"
     close $channel
     return $path
 }
 
-# ngspice exits 0 after many failures, so its log is read as well
-proc simulate {deck} {
+# ---------------------------------------------------------------------------
+# ngspice session
+# ---------------------------------------------------------------------------
+# One ngspice process in pipe mode runs the measurement, hands its currents
+# to the trim procedure here and then runs the pulses, so the whole bench
+# is one netlist and one mismatch draw. Each group of commands ends with an
+# echoed marker, and everything ngspice writes is kept in the log, which is
+# searched for errors because ngspice goes on after them.
+
+set marker "@@trim_bench_done"
+
+proc spice_start {deck} {
+    global session log
     set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $deck: $message (see $log)"
+    close [open $log w]
+    if {[catch {open "|stdbuf -oL ngspice -p 2>@1" r+} session]} {
+        fail "ngspice did not start: $session"
     }
-    set channel [open $log r]
-    set text [read $channel]
+    fconfigure $session -buffering line
+    spice_send [list "set num_threads=1" "source $deck" "save vprobe#branch"]
+}
+
+proc spice_send {commands} {
+    global session log marker
+    foreach command $commands {
+        puts $session $command
+    }
+    puts $session "echo $marker"
+
+    set text {}
+    set done 0
+    while {[gets $session line] >= 0} {
+        if {$line eq $marker} {
+            set done 1
+            break
+        }
+        append text $line \n
+    }
+    set channel [open $log a]
+    puts -nonewline $channel $text
     close $channel
+    if {!$done} {
+        fail "ngspice ended before its commands were done (see $log)"
+    }
     set errors [measure::log_errors $text]
     if {[llength $errors] > 0} {
         fail "ngspice reported [lindex $errors 0] (see $log)"
     }
     return $log
+}
+
+proc spice_stop {} {
+    global session log
+    puts $session quit
+    flush $session
+    set channel [open $log a]
+    puts -nonewline $channel [read $session]
+    close $channel
+    if {[catch {close $session} message]} {
+        fail "ngspice failed: $message (see $log)"
+    }
 }
 
 proc phase_pair {log cathodic anodic} {
@@ -199,9 +268,9 @@ proc phase_pair {log cathodic anodic} {
 # Production measurement and trim
 # ---------------------------------------------------------------------------
 
-set deck [write_deck measure "trim bench: code-31 phase currents, output held" \
-    "[transient]\n[current_measures {}]"]
-lassign [phase_pair [simulate $deck] i_cathodic i_anodic] i_cathodic i_anodic
+spice_start [write_deck trim_bench "trim bench: code-31 phase currents, then pulses"]
+set log [spice_send [list [transient $measurement] [current_measures {}]]]
+lassign [phase_pair $log i_cathodic i_anodic] i_cathodic i_anodic
 
 set trim_input [file join $folder trim_input.txt]
 set channel [open $trim_input w]
@@ -214,30 +283,34 @@ if {[catch {trim::code_from_file $trim_input} code]} {
 }
 
 # ---------------------------------------------------------------------------
-# Repeat, then untrimmed and trimmed pulses into the electrode
+# Untrimmed and trimmed pulses into the electrode
 # ---------------------------------------------------------------------------
-# The last pulse runs at code 1 with the trim code found at code 31, where
-# the mirror works in weak inversion and its threshold mismatch shows.
+# At trim code 8 the trimmed pulse is the untrimmed one, so it is not run
+# twice. The last pulse runs at code 1 with the trim code found at code 31,
+# where the mirror works in weak inversion and its threshold mismatch shows.
 
-set control [join [list \
-    [transient] [current_measures _repeat] \
-    "alterparam rtester=$released_ohm" reset \
-    [transient] [charge_measures _untrimmed] \
-    {*}[lmap setting [trim_bits $code] {string cat "alterparam " $setting}] reset \
-    [transient] [charge_measures _trimmed] \
-    "alterparam upper_bits=0" reset \
-    [transient] [charge_measures _small]] \n]
-set deck [write_deck pulses "trim bench: repeat, untrimmed, trimmed and code-1 pulses" $control]
-set log [simulate $deck]
+set steps [list "alterparam rtester=$released_ohm" \
+    {*}[lmap setting [timing_parameters $pulse] {string cat "alterparam " $setting}] reset \
+    [transient $pulse] [charge_measures _untrimmed]]
+if {$code != $middle_code} {
+    lappend steps \
+        {*}[lmap setting [trim_bits $code] {string cat "alterparam " $setting}] reset \
+        [transient $pulse] [charge_measures _trimmed]
+}
+lappend steps "alterparam upper_bits=0" reset [transient $pulse] [charge_measures _small]
+set log [spice_send $steps]
+spice_stop
 
-lassign [phase_pair $log i_cathodic_repeat i_anodic_repeat] cathodic_repeat anodic_repeat
 lassign [phase_pair $log q_cathodic_untrimmed q_anodic_untrimmed] q_cathodic_untrimmed q_anodic_untrimmed
-lassign [phase_pair $log q_cathodic_trimmed q_anodic_trimmed] q_cathodic_trimmed q_anodic_trimmed
+if {$code != $middle_code} {
+    lassign [phase_pair $log q_cathodic_trimmed q_anodic_trimmed] q_cathodic_trimmed q_anodic_trimmed
+} else {
+    set q_cathodic_trimmed $q_cathodic_untrimmed
+    set q_anodic_trimmed   $q_anodic_untrimmed
+}
 lassign [phase_pair $log q_cathodic_small q_anodic_small] q_cathodic_small q_anodic_small
 
 if {[catch {
-    set repeat [expr {max([measure::check_repeat i_cathodic $i_cathodic $cathodic_repeat],
-                          [measure::check_repeat i_anodic $i_anodic $anodic_repeat])}]
     set untrimmed [measure::imbalance_pct $q_cathodic_untrimmed $q_anodic_untrimmed]
     set balance [measure::imbalance_pct $q_cathodic_trimmed $q_anodic_trimmed]
     set amplitude1 [measure::imbalance_pct $q_cathodic_small $q_anodic_small]
@@ -246,7 +319,6 @@ if {[catch {
 }
 
 puts "trim_code = $code"
-puts "repeat_pct = [format %.6g $repeat]"
 puts "untrimmed_pct = [format %.6g $untrimmed]"
 puts "balance_pct = [format %.6g $balance]"
 puts "amplitude1_pct = [format %.6g $amplitude1]"

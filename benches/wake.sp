@@ -10,11 +10,11 @@ vdd  vdd  0 pwl 0 0 1u {vdd}
 vccd vccd 0 pwl 0 0 1u {vccd}
 xbias iref vdd 0 opastim_bias
 
-* logic inputs through a cell's drive: cathodic request with en at 8 us,
-* sleep at 18 us, anodic request with en at 22 us
-ven   en_s   0 pwl 0 0 8u 0 8.001u {vccd} 18u {vccd} 18.001u 0 22u 0 22.001u {vccd}
-vcath cath_s 0 pwl 0 0 8u 0 8.001u {vccd} 18u {vccd} 18.001u 0
-vanod anod_s 0 pwl 0 0 22u 0 22.001u {vccd}
+* logic inputs through a cell's drive: cathodic request with en at 4 us,
+* sleep at 11.5 us, anodic request with en at 15.5 us
+ven   en_s   0 pwl 0 0 4u 0 4.001u {vccd} 11.5u {vccd} 11.501u 0 15.5u 0 15.501u {vccd}
+vcath cath_s 0 pwl 0 0 4u 0 4.001u {vccd} 11.5u {vccd} 11.501u 0
+vanod anod_s 0 pwl 0 0 15.5u 0 15.501u {vccd}
 vcode code_s 0 {vccd}
 ren   en_s   en   2k
 rcath cath_s cath 2k
@@ -38,28 +38,28 @@ xstage out iref en cath anod code0 code1 code2 code3 code4
 vret vret 0 {vdd/2}
 vout out vret 0
 
-* 1 ns steps at most: coarser steps overstate the DAC's turn-on transient
-.tran 1n 32u 0 1n
+* 2 ns steps at most: with 5 ns the DAC's turn-on transient reads 6 % high
+.tran 1n 23u 0 2n
 .save i(vout)
 
 .control
 run
-meas tran final_cath avg i(vout) from=14u to=17.5u
-meas tran final_anod avg i(vout) from=28u to=31.5u
+meas tran final_cath avg i(vout) from=9u to=11u
+meas tran final_anod avg i(vout) from=20.5u to=22.5u
 let err_cath = abs(i(vout) - final_cath) - 0.02 * abs(final_cath)
 let err_anod = abs(i(vout) - final_anod) - 0.02 * abs(final_anod)
-meas tran cross_cath when err_cath=0 cross=last from=8u to=14u
-meas tran cross_anod when err_anod=0 cross=last from=22u to=28u
-let settle_cath_us = (cross_cath - 8e-6) * 1e6
-let settle_anod_us = (cross_anod - 22e-6) * 1e6
+meas tran cross_cath when err_cath=0 cross=last from=4u to=9u
+meas tran cross_anod when err_anod=0 cross=last from=15.5u to=20.5u
+let settle_cath_us = (cross_cath - 4e-6) * 1e6
+let settle_anod_us = (cross_anod - 15.5e-6) * 1e6
 let settle_us = settle_cath_us
 if settle_anod_us > settle_cath_us
   let settle_us = settle_anod_us
 end
 
 * largest output current, both phases
-meas tran imax max i(vout) from=2u to=32u
-meas tran imin min i(vout) from=2u to=32u
+meas tran imax max i(vout) from=2u to=23u
+meas tran imin min i(vout) from=2u to=23u
 let peak_ua = abs(imax) * 1e6
 if abs(imin) > abs(imax)
   let peak_ua = abs(imin) * 1e6

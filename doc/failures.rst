@@ -177,7 +177,9 @@ seen off at its filtered lines, and only then may the clamps close.
 
 With a 5 ns maximum step the DAC's turn-on read 124.0 uA at fast, against
 117.1 uA with 1 ns and with 0.5 ns steps. The ``wake`` bench now runs with
-1 ns steps, at about 1 min 45 s of CPU a corner.
+1 ns steps, at about 1 min 45 s of CPU a corner. On the extracted core 2 ns
+steps give the same peak within 0.1 % (121.72 against 121.70 uA, ``wake``
+at fast), so the bench now runs with 2 ns steps.
 
 15. Stack share moves with the current level
 ============================================
