@@ -2,9 +2,7 @@
 # measure.tcl                    figures computed from ngspice results
 # ---------------------------------------------------------------------------
 
-namespace eval measure {
-    variable repeat_limit_pct 0.01
-}
+namespace eval measure {}
 
 proc measure::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
@@ -76,27 +74,6 @@ proc measure::imbalance_pct {cathodic anodic} {
         error "charges must be positive magnitudes: $cathodic $anodic"
     }
     return [expr {abs($cathodic - $anodic) / $cathodic * 100.0}]
-}
-
-# Repeat check
-proc measure::repeat_pct {first second} {
-    if {![is_number $first] || ![is_number $second]} {
-        error "repeated values must be numbers: $first $second"
-    }
-    if {$first == 0} {
-        error "first value is zero, so no relative difference exists"
-    }
-    return [expr {abs($second - $first) / abs($first) * 100.0}]
-}
-
-proc measure::check_repeat {name first second} {
-    variable repeat_limit_pct
-    set difference [repeat_pct $first $second]
-    if {$difference > $repeat_limit_pct} {
-        error "$name differs between runs by [format %.4g $difference] %\
-            ($first, then $second), more than $repeat_limit_pct %"
-    }
-    return $difference
 }
 
 # ngspice log

@@ -58,15 +58,6 @@ test_error measure.imbalance.signed        {measure::imbalance_pct -10e-9 9.9e-9
 test_error measure.imbalance.zero          {measure::imbalance_pct 0 9.9e-9}      "*positive magnitudes*"
 test_error measure.imbalance.garbled       {measure::imbalance_pct 10e-9 {}}      "*must be numbers*"
 
-# Repeat check, limit 0.01 %
-test_near  measure.repeat.known        {measure::repeat_pct 2.0 2.0002}                  0.01  1e-9
-test_near  measure.repeat.inside       {measure::check_repeat i 9.8e-5 9.80049e-5}      0.005 1e-9
-test_near  measure.repeat.inside_swap  {measure::check_repeat i 9.80049e-5 9.8e-5}      0.005 1e-3
-test_error measure.repeat.outside      {measure::check_repeat i 9.8e-5 9.8015e-5}       "*i differs between runs by*"
-test_error measure.repeat.outside_swap {measure::check_repeat i 9.8015e-5 9.8e-5}       "*i differs between runs by*"
-test_error measure.repeat.sign         {measure::check_repeat i -9.8e-5 9.8e-5}         "*differs between runs*"
-test_error measure.repeat.garbled      {measure::check_repeat i 9.8e-5 failed}          "*must be numbers*"
-
 # ngspice log
 test measure.log.clean {measure::log_errors [case_text measure_log.txt]} {}
 test measure.log.failed_measure {
