@@ -218,13 +218,33 @@ module opastim_seq_tb;
     endtask
 
     // Places in a three-cycle pulse where a start or a reset is tried
-    state_type place_state[7] = '{WAKE, CATHODIC, CATHODIC, CATHODIC, ANODIC, ANODIC, ANODIC};
-    int        place_cycle[7] = '{0, 1, 2, 3, 1, 2, 3};
-    string     place_name[7]  = '{"wake", "first cathodic cycle", "middle cathodic cycle",
-                                  "last cathodic cycle", "first anodic cycle",
-                                  "middle anodic cycle", "last anodic cycle"};
+    localparam int PLACES = 7;
 
-    logic [4:0] corner_values[4] = '{5'd1, 5'd2, 5'd16, 5'd31};
+    function automatic string place_name(int place);
+        case (place)
+            0:       return "wake";
+            1:       return "first cathodic cycle";
+            2:       return "middle cathodic cycle";
+            3:       return "last cathodic cycle";
+            4:       return "first anodic cycle";
+            5:       return "middle anodic cycle";
+            default: return "last anodic cycle";
+        endcase
+    endfunction
+
+    task automatic go_to(int place);
+        case (place)
+            0:       wait_for(WAKE, 0);
+            1:       wait_for(CATHODIC, 1);
+            2:       wait_for(CATHODIC, 2);
+            3:       wait_for(CATHODIC, 3);
+            4:       wait_for(ANODIC, 1);
+            5:       wait_for(ANODIC, 2);
+            default: wait_for(ANODIC, 3);
+        endcase
+    endtask
+
+    localparam logic [19:0] CORNER_VALUES = {5'd31, 5'd16, 5'd2, 5'd1};
 
     initial begin
         rst_n     = 1'b1;
@@ -237,18 +257,18 @@ module opastim_seq_tb;
         idle(2);
 
         // Amplitude and duration corners
-        foreach (corner_values[i])
-            foreach (corner_values[j]) begin
+        for (int i = 0; i < 4; i++)
+            for (int j = 0; j < 4; j++) begin
                 scenario = $sformatf("pulse of amplitude %0d, duration %0d",
-                                     corner_values[i], corner_values[j]);
-                pulse(corner_values[i], corner_values[j]);
+                                     CORNER_VALUES[5*i +: 5], CORNER_VALUES[5*j +: 5]);
+                pulse(CORNER_VALUES[5*i +: 5], CORNER_VALUES[5*j +: 5]);
             end
 
         // Start while busy
-        foreach (place_state[i]) begin
-            scenario = $sformatf("start in the %s", place_name[i]);
+        for (int place = 0; place < PLACES; place++) begin
+            scenario = $sformatf("start in the %s", place_name(place));
             request(5'd9, 5'd3);
-            wait_for(place_state[i], place_cycle[i]);
+            go_to(place);
             request(5'd22, 5'd5);
             finish_pulse();
         end
@@ -272,15 +292,15 @@ module opastim_seq_tb;
         rst_n = 1'b1;
         start = 1'b0;
         idle(2);
-        foreach (place_state[i]) begin
-            scenario = $sformatf("reset in the %s", place_name[i]);
+        for (int place = 0; place < PLACES; place++) begin
+            scenario = $sformatf("reset in the %s", place_name(place));
             request(5'd27, 5'd3);
-            wait_for(place_state[i], place_cycle[i]);
+            go_to(place);
             start = 1'b0;
             assert_reset();
             repeat (2) request(5'd11, 5'd2);
             scenario = $sformatf("release with start, after reset in the %s",
-                                 place_name[i]);
+                                 place_name(place));
             rst_n = 1'b1;
             request(5'd6, 5'd2);
             finish_pulse();
