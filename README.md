@@ -81,7 +81,23 @@ few percent in the current of an ideal source holding the output.
 | Code-1 balance after the code-31 trim, 10 samples (stretch) | printed | 0.004 to 0.999 % | 0.038 to 1.128 % | every corner |
 | Output current with vccd absent for 50 us, 3 samples (own row) | at most 1 nA | 0.0016 nA | 0.012 nA | typical, sample 2 |
 | Stage supply with vccd absent, 3 samples (own row) | at most 100 nA | 10.0 nA | 10.1 nA | fast, sample 1 |
-| DNL, model agreement, sequencer bench, reset, flow | as locked | not built | not built | pending |
+| Sequencer bench, failed checks of 23,170 (`sequencer_bench`) | at most 0 | 0 (RTL) | not applicable | no corner |
+| Sequencer output bits unknown after reset (`sequencer_reset`) | at most 0 | 0 (RTL) | not applicable | no corner |
+| DNL, model agreement, flow | as locked | not built | not built | pending |
+
+The two sequencer rows simulate the RTL in Icarus, so no corner bears on
+them. Their figures come from `signoff sim signoff/opastim.toml logic` and
+`reset` at commit 891e28e, each under 1 s. The logic bench compares every
+output, twice a cycle, with a behavioural model of the state table over
+2313 cycles: every pairing of amplitudes and durations 1, 2, 16 and 31,
+a start in each busy state, a zero duration, a reset in each state,
+back-to-back pulses, and 1500 cycles of seeded random stimulus, with
+amplitude and duration moving on the inputs throughout. The state table
+leaves `busy` open, so it is checked as asserted in every state but
+Sleep. The reset test
+starts with every output bit unknown and samples the outputs with reset
+asserted, with it held over running cycles, and over a pulse after its
+release.
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending` with their reasons. The design
@@ -93,7 +109,9 @@ The planted faults are caught in the same run: `no_startup` fails
 `bias_startup` (1000 us, the bench's figure for a bias that never starts),
 `main_with_weak` fails `edge_glitch` (25.2 uA at fast) and
 `release_with_weak` fails `edge_peak` (265.3 uA at fast). The core's layout
-fault fails LVS.
+fault fails LVS. The sequencer's fault `short_anodic` came later and was
+not in that run. On a patched copy, `signoff sim` of `logic` counts 8075
+failed checks with it.
 
 The drawn core is 259 by 745 um (192,900 um2). Its own configuration,
 `signoff/opastim_core.toml`, passes DRC (KLayout and Magic), LVS and
@@ -142,7 +160,7 @@ and prints the trim code:
 |---|---|
 | `circuits/` | one subcircuit a file (the core's DAC, mirror and switches have files of their own) |
 | `rtl/` | `opastim_seq.sv`, the phase sequencer |
-| `benches/` | ngspice decks, the trim command bench, the d_cosim wrapper and its glue |
+| `benches/` | ngspice decks, the trim command bench, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches and their scripts |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
