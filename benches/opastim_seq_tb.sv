@@ -144,9 +144,9 @@ module opastim_seq_tb;
     // -----------------------------------------------------------------------
     // Stimulus
     // -----------------------------------------------------------------------
-    // Every input moves at the falling edge, half a period from the edge
-    // that samples it. A reset is asserted later in the cycle, away from
-    // both edges.
+    // Inputs move at the falling edge, half a period from the edge that
+    // samples them. A reset is asserted 100 to 700 ns after the falling
+    // edge and released on one, so it too stays clear of the rising edge.
 
     int unsigned seed = 32'h2545f491;
 
