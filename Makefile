@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all proof unit signoff test crossings clean
+.PHONY: all proof unit signoff test crossings flow clean
 all: cosim layout
 
 include mk/cosim.mk
@@ -32,6 +32,10 @@ test: unit signoff
 crossings: cosim layout
 	tclsh benches/crossings.tcl signoff/opastim_core.toml core
 	tclsh benches/crossings.tcl signoff/opastim.toml wake
+
+# sequencer through the stock OpenROAD flow, into build/flow/
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build
