@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches flow_reports.tcl]
+source [file join $root benches measure.tcl]
 
 proc fail {message} {
     puts stderr "flow_bench: $message"
@@ -73,7 +74,21 @@ if {[catch {
     fail $message
 }
 
-puts "detailed router: $router violations, KLayout DRC of the flow: $klayout violations"
+# Final netlist in the logic bench
+# The kit's cell models stand in for the RTL; the bench's own log and
+# listed failures stay in the netlist folder.
+set netlist_folder [file join $folder netlist]
+if {[catch {exec tclsh [file join $root benches logic.tcl] \
+        --netlist [file join $results 6_final.v] --out $netlist_folder \
+        2> [file join $folder netlist.err]} text]} {
+    fail "the logic bench failed on the final netlist, see [file join $folder netlist.err]"
+}
+if {[catch {measure::values $text {failures}} netlist]} {
+    fail "the logic bench on the final netlist: $netlist"
+}
+
+puts "detailed router: $router violations, KLayout DRC (the flow's deck with its front-end rules on): $klayout violations"
 puts "violations = [expr {$router + $klayout}]"
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
+puts "netlist_failures = [dict get $netlist failures]"

@@ -15,25 +15,31 @@ set make [list make -C $env(FLOW_HOME) \
 file delete -force $work
 file mkdir $work
 
-# One-thread DRC deck
-# The machine is shared, so the flow's KLayout deck runs from a copy with
-# its threads(4) set to one.
+# DRC deck
+# The flow's KLayout deck runs from a copy on one thread, because the
+# machine is shared, and with its front-end rules on, which the stock deck
+# leaves off.
 set deck [file join $env(FLOW_HOME) platforms sky130hd drc sky130hd.lydrc]
 set channel [open $deck r]
 set text [read $channel]
 close $channel
-if {[regsub -line {^threads\(\d+\)} $text {threads(1)} text] != 1} {
-    puts stderr "flow: $deck does not set its threads in one line"
-    exit 1
+foreach {pattern replacement} {
+    {^threads\(\d+\)}      {threads(1)}
+    {^FEOL(\s*)= false}      {FEOL\1= true}
+} {
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        puts stderr "flow: $deck has no single line matching $pattern"
+        exit 1
+    }
 }
-set one_thread [file join $work sky130hd_one_thread.lydrc]
-set channel [open $one_thread w]
+set drc_deck [file join $work sky130hd_drc.lydrc]
+set channel [open $drc_deck w]
 puts -nonewline $channel $text
 close $channel
 
 # Flow and KLayout DRC
 set log [file join $work flow.log]
-if {[catch {exec {*}$make finish drc KLAYOUT_DRC_FILE=$one_thread >& $log}]} {
+if {[catch {exec {*}$make finish drc KLAYOUT_DRC_FILE=$drc_deck >& $log}]} {
     puts stderr "flow: the flow failed, see $log"
     exit 1
 }
