@@ -35,7 +35,7 @@ file mkdir $folder
 
 # The corners' views match the flow's SLOW_LIB_FILES and FAST_LIB_FILES.
 set views {
-    slow sky130_fd_sc_hd__ss_100C_1v60
+    slow sky130_fd_sc_hd__ss_n40C_1v60
     fast sky130_fd_sc_hd__ff_n40C_1v95
 }
 
@@ -75,8 +75,7 @@ if {[catch {
 }
 
 # Final netlist in the logic bench
-# The kit's cell models stand in for the RTL; the bench's own log and
-# listed failures stay in the netlist folder.
+# The bench's listed failures go to netlist.err, its logs to netlist/.
 set netlist_folder [file join $folder netlist]
 if {[catch {exec tclsh [file join $root benches logic.tcl] \
         --netlist [file join $results 6_final.v] --out $netlist_folder \

@@ -17,10 +17,10 @@ export DIE_AREA   = 0 0 60 60
 export CORE_AREA  = 5.52 5.44 54.28 54.4
 
 # Corners
-# The stock flow repairs only the corners it is given, so it gets the
-# kit's slowest and fastest views that bound 0 to 70 C.
+# The stock flow repairs only the corners it is given. Both views are the
+# cold ones, because at 1.6 V the cells are slower at -40 C than at 100 C.
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Timing repair

@@ -13,7 +13,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Ports
 # The controller launches start, amplitude and duration on the same edge
 # and the stage's level shifters and driver take the outputs; each side
-# is given a fifth of the period, far more than its wiring needs.
+# is given a fifth of the period, far more than its wiring needs. The
+# controller releases rst_n on the clock too, so the release is timed by
+# recovery and removal checks.
 set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
 set_input_delay  [expr {0.2 * $period}] -clock clk $inputs

@@ -9,7 +9,7 @@ proc case {name} {
     return [flow_reports::read_text [file join $cases $name]]
 }
 
-set slow sky130_fd_sc_hd__ss_100C_1v60
+set slow sky130_fd_sc_hd__ss_n40C_1v60
 set fast sky130_fd_sc_hd__ff_n40C_1v95
 
 # Detailed router
@@ -50,12 +50,12 @@ test_error measure.flow.klayout.no_items  {flow_reports::klayout_violations "<re
 test_error measure.flow.klayout.empty     {flow_reports::klayout_violations {}} "*not a complete report database*"
 
 # OpenSTA
-test measure.flow.slack.setup {flow_reports::worst_slack [case flow_sta_slow.rpt] max $::slow} 2556.0869
-test measure.flow.slack.hold  {flow_reports::worst_slack [case flow_sta_fast.rpt] min $::fast} 0.2868
+test measure.flow.slack.setup {flow_reports::worst_slack [case flow_sta_slow.rpt] max $::slow} 2555.5374
+test measure.flow.slack.hold  {flow_reports::worst_slack [case flow_sta_fast.rpt] min $::fast} 0.2935
 test measure.flow.slack.sides {
     list [flow_reports::worst_slack [case flow_sta_slow.rpt] max $::slow] \
          [flow_reports::worst_slack [case flow_sta_slow.rpt] min $::slow]
-} {2556.0869 0.9151}
+} {2555.5374 0.9628}
 test measure.flow.slack.negative_setup {flow_reports::worst_slack [case flow_sta_negative.rpt] max $::slow} -1.2345
 test measure.flow.slack.negative_hold  {flow_reports::worst_slack [case flow_sta_negative.rpt] min $::slow} -0.0420
 
