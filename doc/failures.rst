@@ -261,12 +261,11 @@ of poly resistor). The largest edge current on the extracted core became
 21. Slow logic view taken hot
 =============================
 
-The sequencer's flow was first given ``ss_100C_1v60`` as its slow view,
-on the belief that the hot view is the slowest. OpenSTA on the routed
-sequencer, one view loaded at a time, gave 2556.09 ns of setup slack with
-it and 2555.53 ns with ``ss_n40C_1v60``, because at 1.6 V the cells are
-slower cold. The hot view was therefore neither the one the flow repaired
-for nor the one that bounds the cold end of the range.
+The sequencer's flow first had ``ss_100C_1v60`` as its slow view. OpenSTA
+on the routed sequencer, with one view loaded at a time, gave 2556.09 ns
+of setup slack with it and 2555.53 ns with ``ss_n40C_1v60``, because at
+1.6 V the cells are slower cold. The flow therefore repaired, and the
+``flow`` bench judged, setup at a view that is not the slowest.
 
 Fix: ``SLOW_LIB_FILES`` and the ``flow`` bench's setup check use
 ``ss_n40C_1v60``. The fast view, ``ff_n40C_1v95``, was already the one
