@@ -83,7 +83,11 @@ few percent in the current of an ideal source holding the output.
 | Stage supply with vccd absent, 3 samples (own row) | at most 100 nA | 10.0 nA | 10.1 nA | fast, sample 1 |
 | Sequencer bench, failed checks of 23,170 (`sequencer_bench`) | at most 0 | 0 (RTL) | not applicable | no corner |
 | Sequencer output bits unknown after reset (`sequencer_reset`) | at most 0 | 0 (RTL) | not applicable | no corner |
-| DNL, model agreement, flow | as locked | not built | not built | pending |
+| Flow violations, detailed router and KLayout DRC (`flow_violations`) | at most 0 | 0 (routed) | not applicable | no corner |
+| Flow worst setup slack, 5 % derate (`flow_setup_slack`) | at least 0 ns | 2555.5 ns (routed) | not applicable | `ss_n40C_1v60` |
+| Flow worst hold slack, 5 % derate (`flow_hold_slack`) | at least 0 ns | 0.294 ns (routed) | not applicable | `ff_n40C_1v95` |
+| Sequencer bench on the flow's final netlist (own row `flow_netlist`) | at most 0 | 0 (netlist) | not applicable | no corner |
+| DNL, model agreement | as locked | not built | not built | pending |
 
 The two sequencer rows simulate the RTL in Icarus, so no corner bears on
 them. Their figures come from `signoff sim signoff/opastim.toml logic` and
@@ -98,6 +102,19 @@ Sleep. The reset test
 starts with every output bit unknown and samples the outputs with reset
 asserted, with it held over running cycles, and over a pulse after its
 release.
+
+The four flow rows come from one `signoff sim signoff/opastim.toml flow`
+at commit dab7ac9 (80 s wall time, 94 s of CPU). The bench runs the stock
+OpenROAD flow on sky130hd from the RTL to the final GDS, with timing
+repair at the logic library's slow and fast views. The sequencer is 86
+cells in a die of 60 by 60 um (51 % of the core). OpenSTA then reads the
+final ODB and the SPEF with one view loaded at a time. Both views read the
+one SPEF that the flow extracts with its nominal rules. The violations add
+the detailed router's final count to the KLayout DRC of the final GDS,
+which runs the flow's own deck with its front-end rules turned on. The
+setup slack is large because the ports take a fifth of the 3.2 us period
+each and the longest path is a few ns. The final netlist then runs the
+logic bench in Icarus on the kit's functional cell models.
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending` with their reasons. The design
@@ -141,10 +158,12 @@ These commands cover the project:
 | `make unit` | runs the Tcl tests of the trim procedure and the bench measurements alone |
 | `make layout` | builds the core's GDS from `layout/opastim_core.tcl` into `build/layout/` |
 | `make crossings` | runs the core's and the stage's shortest benches at the range crossings |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into `build/flow/` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45, Verilator, Magic, Netgen, KLayout, tclsh 8.6 and the
-SKY130 PDK under `$PDK_ROOT`.
+with ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
+tclsh 8.6, the SKY130 PDK under `$PDK_ROOT` and the stock OpenROAD flow
+(ORFS, with OpenROAD and Yosys) under `$FLOW_HOME`.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -161,6 +180,7 @@ and prints the trim code:
 | `circuits/` | one subcircuit a file (the core's DAC, mirror and switches have files of their own) |
 | `rtl/` | `opastim_seq.sv`, the phase sequencer |
 | `benches/` | ngspice decks, the trim command bench, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches and their scripts |
+| `flow/` | the sequencer's OpenROAD configuration, constraints, repair after the clock tree and flow script |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
