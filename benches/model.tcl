@@ -49,7 +49,7 @@ proc model::window {name length state args} {
 
 # A phase's first window is longer, because the current starts about
 # 0.55 us after the phase input and takes another microsecond to settle to
-# 0.05 %. A code step settles to 0.03 % in 0.6 us.
+# 0.05 %. A code step settles within 0.6 us to 0.03 % of its current.
 proc model::phase_window {name first state args} {
     if {$first} {
         return [window $name 2.0e-6 $state average 0.8e-6 {*}$args]

@@ -123,7 +123,11 @@ is not built yet and is listed in ``signoff/pending``.
      - The output-resistance and DNL budgets were off by a factor.
      - minor
      - 25 MOhm per side, unit sigma at most 1.4 %.
-     - Later, with the model's block runs.
+     - The ``agreement`` block run (code 31, output at ``vret`` +-0.9 V,
+       nominal circuit) gives 25.0, 28.5 and 30.3 MOhm on the cathodic side
+       at typical, slow and fast, and 7.1, 8.3 and 6.6 MOhm on the anodic
+       side, under the 25 MOhm budget. ``dnl`` with 20 draws at every corner:
+       at most 0.137 LSB (slow).
    * - 13
      - The trim bench's 30 runs are the longest part of CI, and a fault on
        ``charge_balance`` would double them.
@@ -150,7 +154,9 @@ is not built yet and is listed in ``signoff/pending``.
 The first transistor-level cut was read as a netlist and run, and the plan
 for the drawn core was read against it. Rows 15 to 21 come from the first
 cut, rows 22 to 25 from the plan for the drawn core. Finding 26 belongs to
-the channel's model and is entered with it. Figures "on the schematic"
+the channel's model, and its figures, like those of the model's block runs
+in row 12, come from ``signoff sim`` of the ``agreement`` and ``dnl``
+benches at every corner on the extracted core. Figures "on the schematic"
 come from one ``signoff sim`` of every row bench at every corner, run on
 the schematic with estimated wire loads before the core's layout key was
 set. Figures "on the extracted core" come from the sign-off run of
@@ -277,6 +283,19 @@ set. Figures "on the extracted core" come from the sign-off run of
        aimed at a row with samples.
      - CI wall time printed by ``.ci/run`` and recorded in the README:
        1528 s on 8 cores with the extracted core.
+   * - 26
+     - A model that adds bits measured one at a time misses the anodic phase
+       under mismatch, because the mirror's ratio moves with its total
+       current, and the code-31 agreement cannot see it.
+     - major
+     - The model's anodic current is the bit sum times the mirror ratio at
+       trim code 8, measured in each draw's block run at codes 1, 2, 4, 8, 16
+       and 31 and interpolated in the logarithm of the current, times the
+       trim code's ratio at code 31.
+     - ``agreement`` prints the model's anodic charge error at codes 1, 15
+       and 16 (31 cycles, electrode load, nominal circuit): at most 0.113 %
+       (code 1, slow), 0.031 % (code 15, slow) and 0.022 % (code 16, fast).
+       ``dnl`` row with 20 draws at every corner.
 
 3. Range crossings
 ==================

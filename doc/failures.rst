@@ -257,3 +257,31 @@ ns, and the main switch's overlaps passed that step to the output.
 Fix: the weak switches' gates are driven through slow inverters too (40 um
 of poly resistor). The largest edge current on the extracted core became
 11.2 uA at fast and 8.2 uA at typical (``glitch`` bench).
+
+21. Anodic current read before the mirror settled
+=================================================
+
+The first block run of the model stepped the cathodic phase down to code 1
+and started the anodic phase there. Read 0.6 to 1.2 us after the phase
+edge, the anodic current at code 1 was 1.45 % above the cathodic one,
+against 0.11 % once settled (``dnl`` block run and a copy with 4 us
+windows, typical). At 3 uA the mirror gate takes microseconds to come down
+from ``vdd``.
+
+Fix: the phase edge is taken at code 16, and each phase's first window is
+2 us long and averaged over its last 0.8 us. A code step settles within
+0.6 us to 0.03 % of its current (0.13 % at code 1, which is 0.0013 LSB).
+
+22. DNL block run over its CPU budget
+=====================================
+
+The first ``dnl`` block run took 35 s of CPU at typical against the
+bench's 20 s, 31 s of it in the transient. A command bench's ngspice also
+starts without signoff's start-up file, and without ``ngbehavior=hsa`` the
+kit's subcircuits took 8 to 18 s to expand instead of 3 s.
+
+Fix: the model benches write the same start-up lines into their run
+folder, and the ``dnl`` block run, which reads only settled averages,
+loosens ``trtol`` to 40 and bypasses unchanged devices. A mismatch draw
+took 10.4 s of CPU at typical, and its DNL moved by 0.002 LSB against
+default settings.

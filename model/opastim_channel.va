@@ -1,11 +1,12 @@
 // ---------------------------------------------------------------------------
 // opastim_channel.va             behavioural model of one stimulator channel
 // ---------------------------------------------------------------------------
-// The model stands for the bias and the stage together. Every parameter
-// that the dnl and agreement benches measure is passed on the instance line
-// from their block runs at the same corner and mismatch draw. The defaults
-// are the designed values, and only those of tau_wake and the two headroom
-// voltages are used by the benches.
+// The model stands for the bias and the stage together. The benches pass
+// every parameter that their block runs measure, at the same corner and
+// mismatch draw, on the model card. The defaults are designed values, and
+// only tau_wake, the headroom voltages and vwidth keep them in every bench.
+// The dnl bench holds the output at vret at trim code 8 in operating
+// points, where the trim map, conductances and edge constants do not act.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -80,7 +81,8 @@ module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
     // wake lag from en (s), designed bias-node settling of 1.2 us to 2 %
     parameter real tau_wake = 300e-9 from (0:inf);
 
-    // width of the smooth input thresholds (V)
+    // width of the smooth input thresholds (V), a modelling constant far
+    // under the logic swing
     parameter real vwidth = 0.05 from (0:inf);
 
     real vlogic, vsupply, vhold, voffset;

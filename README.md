@@ -53,7 +53,10 @@ more CPU on the extracted core than their budgets, and are the ones to
 shorten.
 Three repairs were made between the two runs, for faults that only the
 extracted core showed (failure notes 18 to 20), so the schematic column
-predates them. No figure comes from the model yet. The corners are typical
+predates them. The model's rows were not in that run. Their figures
+come from `signoff sim` of the `dnl` bench (20 samples and the nominal
+circuit at every corner) and of the `agreement` bench (every corner) on
+the extracted core. The corners are typical
 (tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high resistors and capacitors)
 and fast (ff, 3.6 V, 70 C, low resistors and capacitors). Every deck runs
 with gear integration, because trapezoidal integration left a drift of a
@@ -81,7 +84,10 @@ few percent in the current of an ideal source holding the output.
 | Code-1 balance after the code-31 trim, 10 samples (stretch) | printed | 0.004 to 0.999 % | 0.038 to 1.128 % | every corner |
 | Output current with vccd absent for 50 us, 3 samples (own row) | at most 1 nA | 0.0016 nA | 0.012 nA | typical, sample 2 |
 | Stage supply with vccd absent, 3 samples (own row) | at most 100 nA | 10.0 nA | 10.1 nA | fast, sample 1 |
-| DNL, model agreement, sequencer bench, reset, flow | as locked | not built | not built | pending |
+| DNL over both phases, from the model, 20 samples (`dnl`) | at most 0.5 LSB (0.25 stretch) | not run | 0.137 LSB | slow, sample 18 |
+| DNL of the nominal circuit, from the model (own row `dnl_nominal`) | at most 0.5 LSB | not run | 0.0052 LSB | fast |
+| Model against transistors, code-31 phase charge, worse phase (`model_agreement`) | at most 2 % | not run | 0.037 % | typical |
+| Sequencer bench, reset, flow | as locked | not built | not built | pending |
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending` with their reasons. The design
@@ -93,7 +99,10 @@ The planted faults are caught in the same run: `no_startup` fails
 `bias_startup` (1000 us, the bench's figure for a bias that never starts),
 `main_with_weak` fails `edge_glitch` (25.2 uA at fast) and
 `release_with_weak` fails `edge_peak` (265.3 uA at fast). The core's layout
-fault fails LVS.
+fault fails LVS. `dac_bit4_unit_dummy`, which draws one bit-4 unit as a
+dummy and drops it from the schematic alike, passes LVS and fails
+`dnl_nominal` at every corner (0.998 to 0.999 LSB, `signoff sim` with the
+patch applied to a copy of the tree).
 
 The drawn core is 259 by 745 um (192,900 um2). Its own configuration,
 `signoff/opastim_core.toml`, passes DRC (KLayout and Magic), LVS and
@@ -145,6 +154,7 @@ and prints the trim code:
 | `benches/` | ngspice decks, the trim command bench, the d_cosim wrapper and its glue |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
+| `model/` | the Verilog-A model of the channel for OpenVAF |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
 | `tests/` | Tcl tests, their cases and the planted faults |
 | `doc/` | design review table, design failure notes, the layout picture and its script |
