@@ -10,8 +10,6 @@ namespace eval model {
     variable cycle        3.2e-6
     variable wake_time    30e-6
     variable pulse_gap    15e-6
-    variable source_ohm   2k
-    variable trim_ohm     10k
 }
 
 proc model::is_number {text} {

@@ -101,7 +101,7 @@ The planted faults are caught in the same run: `no_startup` fails
 `release_with_weak` fails `edge_peak` (265.3 uA at fast). The core's layout
 fault fails LVS. `dac_bit4_unit_dummy`, which draws one bit-4 unit as a
 dummy and drops it from the schematic alike, passes LVS and fails
-`dnl_nominal` at every corner (0.998 to 0.999 LSB, `signoff sim` with the
+`dnl_nominal` at every corner (0.997 to 0.999 LSB, `signoff sim` with the
 patch applied to a copy of the tree).
 
 The drawn core is 259 by 745 um (192,900 um2). Its own configuration,
