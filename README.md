@@ -53,7 +53,10 @@ more CPU on the extracted core than their budgets, and are the ones to
 shorten.
 Three repairs were made between the two runs, for faults that only the
 extracted core showed (failure notes 18 to 20), so the schematic column
-predates them. No figure comes from the model yet. The corners are typical
+predates them. The model's rows were not in that run. Their figures
+come from `signoff sim` of the `dnl` bench (20 samples and the nominal
+circuit at every corner) and of the `agreement` bench (every corner) on
+the extracted core. The corners are typical
 (tt, 3.3 V, 37 C), slow (ss, 3.3 V, 0 C, high resistors and capacitors)
 and fast (ff, 3.6 V, 70 C, low resistors and capacitors). Every deck runs
 with gear integration, because trapezoidal integration left a drift of a
@@ -87,7 +90,9 @@ few percent in the current of an ideal source holding the output.
 | Flow worst setup slack, 5 % derate (`flow_setup_slack`) | at least 0 ns | 2555.5 ns (routed) | not applicable | `ss_n40C_1v60` |
 | Flow worst hold slack, 5 % derate (`flow_hold_slack`) | at least 0 ns | 0.294 ns (routed) | not applicable | `ff_n40C_1v95` |
 | Sequencer bench on the flow's final netlist (own row `flow_netlist`) | at most 0 | 0 (netlist) | not applicable | no corner |
-| DNL, model agreement | as locked | not built | not built | pending |
+| DNL over both phases, from the model, 20 samples (`dnl`) | at most 0.5 LSB (0.25 stretch) | not run | 0.137 LSB | slow, sample 18 |
+| DNL of the nominal circuit, from the model (own row `dnl_nominal`) | at most 0.5 LSB | not run | 0.0052 LSB | fast |
+| Model against transistors, code-31 phase charge, worse phase (`model_agreement`) | at most 2 % | not run | 0.037 % | typical |
 
 The two sequencer rows simulate the RTL in Icarus, so no corner bears on
 them. Their figures come from `signoff sim signoff/opastim.toml logic` and
@@ -126,7 +131,10 @@ The planted faults are caught in the same run: `no_startup` fails
 `bias_startup` (1000 us, the bench's figure for a bias that never starts),
 `main_with_weak` fails `edge_glitch` (25.2 uA at fast) and
 `release_with_weak` fails `edge_peak` (265.3 uA at fast). The core's layout
-fault fails LVS. The sequencer's fault `short_anodic` came later and was
+fault fails LVS. `dac_bit4_unit_dummy`, which draws one bit-4 unit as a
+dummy and drops it from the schematic alike, passes LVS and fails
+`dnl_nominal` at every corner (0.997 to 0.999 LSB, `signoff sim` with the
+patch applied to a copy of the tree). The sequencer's fault `short_anodic` came later and was
 not in that run. On a patched copy, `signoff sim` of `logic` counts 8075
 failed checks with it.
 
@@ -183,6 +191,7 @@ and prints the trim code:
 | `flow/` | the sequencer's OpenROAD configuration, constraints, repair after the clock tree and flow script |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
+| `model/` | the Verilog-A model of the channel for OpenVAF |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
 | `tests/` | Tcl tests, their cases and the planted faults |
 | `doc/` | design review table, design failure notes, the layout picture and its script |
