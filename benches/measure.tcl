@@ -105,3 +105,14 @@ proc measure::log_errors {text} {
     }
     return $found
 }
+
+# ngspice start-up
+# Command benches write the sign-off decks' start-up lines into their run
+# folder and start ngspice there, so a run by hand gets the same options.
+# Without ngbehavior=hsa the kit's subcircuits took 8 to 18 s to expand
+# instead of 3 s.
+proc measure::start_up {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+}

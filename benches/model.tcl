@@ -494,21 +494,11 @@ proc model::environment {bench name} {
     return $::env($name)
 }
 
-# ngspice reads its start-up file from the folder it runs in. Without
-# ngbehavior=hsa the kit's subcircuits take 8 to 18 s to expand instead
-# of 3 s, so the same lines as in the sign-off decks' start-up file are
-# written there.
-proc model::start_up {folder} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $channel
-}
-
 # ngspice exits 0 after many failures, so its log is read as well
 proc model::simulate {bench deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
-    start_up $folder
+    measure::start_up $folder
     if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2>@1} message]} {
         fail $bench "ngspice failed on $deck: $message (see $log)"
     }

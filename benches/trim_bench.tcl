@@ -206,11 +206,13 @@ proc spice_start {deck} {
     global session log
     set log [file rootname $deck].log
     close [open $log w]
+    measure::start_up [file dirname $deck]
+    cd [file dirname $deck]
     if {[catch {open "|stdbuf -oL ngspice -p 2>@1" r+} session]} {
         fail "ngspice did not start: $session"
     }
     fconfigure $session -buffering line
-    spice_send [list "set num_threads=1" "source $deck" "save vprobe#branch"]
+    spice_send [list "source $deck" "save vprobe#branch"]
 }
 
 proc spice_send {commands} {
