@@ -82,8 +82,13 @@ if {[catch {
         lassign [model::pulse_charges $modelled $code] model_cathodic model_anodic
         dict set figures cathodic$code [model::error_pct $model_cathodic $cathodic]
         dict set figures anodic$code [model::error_pct $model_anodic $anodic]
+        if {$code in {1 31}} {
+            dict set figures model_net$code \
+                [measure::imbalance_pct [expr {abs($model_cathodic)}] [expr {abs($model_anodic)}]]
+        }
         if {$code == 31} {
             set charge_nc [expr {-$cathodic * 1e9}]
+            set model_charge_nc [expr {-$model_cathodic * 1e9}]
             set error [model::agreement_pct [list $model_cathodic $model_anodic] [list $cathodic $anodic]]
         }
     }
@@ -92,6 +97,9 @@ if {[catch {
 }
 
 puts "phase_charge_nc = [format %.6g $charge_nc]"
+puts "model_charge_nc = [format %.6g $model_charge_nc]"
+puts "model_net31_pct = [format %.6g [dict get $figures model_net31]]"
+puts "model_net1_pct = [format %.6g [dict get $figures model_net1]]"
 puts "superposition_pct = [format %.6g $superposition]"
 foreach code $codes {
     puts "cathodic${code}_pct = [format %.6g [dict get $figures cathodic$code]]"
