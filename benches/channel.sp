@@ -51,7 +51,7 @@ relec probe electrode 4k
 celec electrode vret 25n
 
 .tran 20n 440u 0 100n
-.save i(vprobe)
+.save i(vprobe) v(out) v(vret)
 
 .control
 run
@@ -67,5 +67,11 @@ if abs(imin) > abs(imax)
   let peak_ua = abs(imin) * 1e6
 end
 print phase_charge_nc residual_pct peak_ua
+
+* waveforms for the datasheet
+let vout_ret = v(out) - v(vret)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_pulses.txt i(vprobe) vout_ret
 .endc
 .end

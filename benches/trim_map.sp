@@ -102,5 +102,27 @@ let code7_pct = deviation[7]
 let code15_pct = deviation[15]
 let full_scale_ua = current[8] * 1e6
 print full_scale_ua step_pct code0_pct code7_pct code15_pct map_error_pct
+
+* every code's ratio to code 8, for the datasheet
+let ratio_code0  = current[0]  / current[8]
+let ratio_code1  = current[1]  / current[8]
+let ratio_code2  = current[2]  / current[8]
+let ratio_code3  = current[3]  / current[8]
+let ratio_code4  = current[4]  / current[8]
+let ratio_code5  = current[5]  / current[8]
+let ratio_code6  = current[6]  / current[8]
+let ratio_code7  = current[7]  / current[8]
+let ratio_code8  = current[8]  / current[8]
+let ratio_code9  = current[9]  / current[8]
+let ratio_code10 = current[10] / current[8]
+let ratio_code11 = current[11] / current[8]
+let ratio_code12 = current[12] / current[8]
+let ratio_code13 = current[13] / current[8]
+let ratio_code14 = current[14] / current[8]
+let ratio_code15 = current[15] / current[8]
+print ratio_code0 ratio_code1 ratio_code2 ratio_code3
+print ratio_code4 ratio_code5 ratio_code6 ratio_code7
+print ratio_code8 ratio_code9 ratio_code10 ratio_code11
+print ratio_code12 ratio_code13 ratio_code14 ratio_code15
 .endc
 .end
