@@ -9,14 +9,17 @@ all: cosim layout
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/plots.mk
 
 # whole channel at the typical corner
 proof: cosim layout
 	signoff sim signoff/opastim.toml channel --corner typical --out build/proof
 
-# Tcl tests of the trim procedure and bench measurements
+# Tcl tests of the trim procedure and bench measurements, Python tests of
+# the plots' run readers
 unit:
 	tclsh tests/run.tcl
+	python3 tests/test_plots.py
 
 # sign-off of every configuration, whole
 signoff: cosim layout

@@ -154,16 +154,20 @@ These commands cover the project:
 | Command | What it does |
 |---|---|
 | `make proof` | runs the whole channel (bias, stage and the sequencer RTL through d_cosim and Verilator) at the typical corner and prints its figures |
-| `make test` | runs everything that CI runs: the Tcl unit tests, then `signoff run` on each configuration in `signoff/`, whole |
-| `make unit` | runs the Tcl tests of the trim procedure and the bench measurements alone |
+| `make test` | runs everything that CI runs: the unit tests, then `signoff run` on each configuration in `signoff/`, whole |
+| `make unit` | runs the Tcl tests of the trim procedure and the bench measurements, and the Python tests of the plots' run readers, alone |
 | `make layout` | builds the core's GDS from `layout/opastim_core.tcl` into `build/layout/` |
 | `make crossings` | runs the core's and the stage's shortest benches at the range crossings |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into `build/flow/` |
+| `make plots` | draws the datasheet's PNGs in `doc/` from the run folders in `PLOT_FROM` (default `build/signoff/opastim`, what `signoff run` leaves), and fails without drawing if a run or data file is missing |
+| `make plots-fresh` | makes the plots' own runs with `signoff sim` into `build/plots/` (`make plot-runs`), then draws from them |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout,
 tclsh 8.6, the SKY130 PDK under `$PDK_ROOT` and the stock OpenROAD flow
-(ORFS, with OpenROAD and Yosys) under `$FLOW_HOME`.
+(ORFS, with OpenROAD and Yosys) under `$FLOW_HOME`. The plots need
+python3 with matplotlib (`pip install matplotlib`), and their tests need
+python3 alone.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
@@ -184,5 +188,6 @@ and prints the trim code:
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
-| `tests/` | Tcl tests, their cases and the planted faults |
-| `doc/` | design review table, design failure notes, the layout picture and its script |
+| `tests/` | Tcl and Python tests, their cases and the planted faults |
+| `doc/` | design review table, design failure notes, the datasheet's PNGs, the layout picture and its script |
+| `doc/plots/` | the scripts that draw the datasheet's PNGs and their run readers |
