@@ -215,12 +215,18 @@ class RunFolders(unittest.TestCase):
 
     def test_absent_root(self):
         with tempfile.TemporaryDirectory() as root:
-            with self.assertRaisesRegex(RunError, "absent: no such run folder"):
+            with self.assertRaisesRegex(RunError, "no run of bench channel .*; .*absent: no such run folder"):
                 rundata.run_folders([os.path.join(root, "absent")], "channel", "typical")
+
+    def test_absent_root_passed_over(self):
+        with tempfile.TemporaryDirectory() as root:
+            make_folders(root, ["spec/channel/typical"])
+            self.assertEqual(rundata.run_folders([os.path.join(root, "absent"), root], "channel", "typical"),
+                             [os.path.join(root, "spec/channel/typical")])
 
     def test_not_a_run(self):
         with tempfile.TemporaryDirectory() as root:
-            with self.assertRaisesRegex(RunError, "not a sign-off run folder"):
+            with self.assertRaisesRegex(RunError, "no run of bench channel .*not a sign-off run folder"):
                 rundata.run_folders([root], "channel", "typical")
 
     def test_no_roots(self):

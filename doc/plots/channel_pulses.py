@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 # Generated figure: doc/opastim_channel_pulses.png is written by this script
 # from the channel bench at typical (`make plot-runs`, then `make plots`).
-# The committed PNG comes from RUN_NOTE.
+# The committed PNG comes from `make plot-runs` at commit e0e676e: the
+# channel bench at typical, nominal, on the extracted opastim_core with the
+# other blocks as schematics.
 
 import rundata
 from figure import footnote, main, new_figure

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 # Generated figure: doc/opastim_compliance.png is written by this script
 # from the compliance bench at typical, slow and fast (`make plot-runs`,
-# then `make plots`). The committed PNG comes from RUN_NOTE.
+# then `make plots`). The committed PNG comes from `make plot-runs` at
+# commit e0e676e: the compliance bench at the three corners, nominal, on
+# the extracted opastim_core with the other blocks as schematics.
 
 import rundata
 from figure import COLOURS, CORNERS, footnote, main, new_figure

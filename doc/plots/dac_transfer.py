@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Generated figure: doc/opastim_dac_transfer.png is written by this script
 # from the model_codes.txt files of the dnl bench at typical, slow and fast
-# (`make plot-runs`, then `make plots`). The committed PNG comes from
-# RUN_NOTE.
+# (`make plot-runs`, then `make plots`).
+# No PNG is committed yet, because no dnl bench was in the configuration
+# when the other plots were made.
 
 import rundata
 from figure import COLOURS, CORNERS, footnote, main, new_figure

@@ -41,12 +41,14 @@ def read_text(path):
 def run_folders(roots, bench, corner):
     if not roots:
         raise RunError("no run folder given")
+    notes = []
     for root in roots:
         if not os.path.isdir(root):
-            raise RunError(f"{root}: no such run folder")
+            notes.append(f"{root}: no such run folder")
+            continue
         if not os.path.isdir(os.path.join(root, "spec")):
-            raise RunError(f"{root}: not a sign-off run folder (no spec/)")
-    for root in roots:
+            notes.append(f"{root}: not a sign-off run folder (no spec/)")
+            continue
         folder = os.path.join(root, "spec", bench)
         if not os.path.isdir(folder):
             continue
@@ -60,7 +62,8 @@ def run_folders(roots, bench, corner):
                 samples.append((int(match.group(1)), os.path.join(folder, name)))
         if samples:
             return [path for _, path in sorted(samples)]
-    raise RunError(f"no run of bench {bench} at corner {corner} in {' '.join(roots)}")
+    message = f"no run of bench {bench} at corner {corner} in {' '.join(roots)}"
+    raise RunError("; ".join([message] + notes))
 
 
 def run_label(folder):

@@ -3,7 +3,10 @@
 # ---------------------------------------------------------------------------
 # Generated figure: doc/opastim_trim_map.png is written by this script from
 # the trim-map bench at typical, slow and fast (`make plot-runs`, then
-# `make plots`). The committed PNG comes from RUN_NOTE.
+# `make plots`). The committed PNG comes from `make plot-runs` at commit
+# e0e676e: the trim-map bench at the three corners, nominal, on the
+# extracted opastim_core with the other blocks as schematics. From the
+# sign-off run's folder it draws every mismatch draw instead.
 
 import rundata
 from figure import COLOURS, CORNERS, footnote, main, new_figure
