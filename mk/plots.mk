@@ -5,7 +5,7 @@
 PLOT_PYTHON  := python3
 PLOT_SCRIPTS := doc/plots
 PLOT_RUNS    := build/plots
-DNL_SAMPLES  := 3
+DNL_SAMPLES  := 20
 
 # Run folders that the plots read, searched in order. The default is what
 # `signoff run signoff/opastim.toml` leaves.
@@ -21,8 +21,8 @@ plots:
 	$(PLOT_PYTHON) $(PLOT_SCRIPTS)/dac_transfer.py doc/opastim_dac_transfer.png $(PLOT_FROM)
 
 # Named runs for the plots, outside CI: the channel at typical, compliance
-# and trim map nominal at the three corners, and the model's DNL with a few
-# mismatch draws at each corner.
+# and trim map nominal at the three corners, and the model's DNL at the
+# three corners, nominal and with the DNL row's mismatch draws.
 plot-runs: cosim layout
 	signoff sim signoff/opastim.toml channel --corner typical --out $(PLOT_RUNS)/channel
 	signoff sim signoff/opastim.toml compliance trim_map --corner typical,slow,fast \

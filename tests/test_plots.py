@@ -196,9 +196,11 @@ class RunFolders(unittest.TestCase):
 
     def test_nominal_before_samples(self):
         with tempfile.TemporaryDirectory() as root:
-            make_folders(root, ["spec/dnl/fast", "spec/dnl/fast_sample_1"])
-            self.assertEqual(rundata.run_folders([root], "dnl", "fast"),
-                             [os.path.join(root, "spec/dnl/fast")])
+            make_folders(root, ["spec/dnl/fast_sample_2", "spec/dnl/fast", "spec/dnl/fast_sample_1"])
+            folders = rundata.run_folders([root], "dnl", "fast")
+            self.assertEqual(folders, [os.path.join(root, "spec/dnl", name)
+                                       for name in ("fast", "fast_sample_1", "fast_sample_2")])
+            self.assertEqual([rundata.is_sample(folder) for folder in folders], [False, True, True])
 
     def test_later_root(self):
         with tempfile.TemporaryDirectory() as first, tempfile.TemporaryDirectory() as second:

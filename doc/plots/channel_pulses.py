@@ -21,6 +21,8 @@ def render(roots):
     values = rundata.read_figures(folder, ["phase_charge_nc", "residual_pct", "peak_ua"])
     netlists = rundata.netlist_summary(rundata.root_of(folder))
     conditions = rundata.run_conditions(folder) or CORNER
+    if rundata.is_sample(folder):
+        conditions += ", " + rundata.run_label(folder).split(", ")[-1]
 
     time_us = [value * 1e6 for value in data["time"]]
     current_ua = [value * 1e6 for value in data["i(vprobe)"]]
@@ -46,7 +48,7 @@ def render(roots):
     lower.set_xlabel("Time (us)")
     lower.set_xlim(0, time_us[-1])
 
-    footnote(figure, f"channel bench, {conditions}, {netlists}; anodic current positive")
+    footnote(figure, f"Channel bench, {conditions}, {netlists}. Anodic current is positive.")
     return figure
 
 

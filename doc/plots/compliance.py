@@ -53,8 +53,8 @@ def render(roots):
     worst = max(sweeps[corner][0]["error_pct"] for corner in CORNERS)
     figure.suptitle(f"Code-31 current against output voltage (largest change at +-0.9 V: {worst:.3f} %)",
                     fontsize=10)
-    footnote(figure, f"compliance bench, typical, slow and fast, {netlists}; "
-                     "output held by the tester, 2 us a step")
+    footnote(figure, f"Compliance bench, typical, slow and fast, {netlists}. "
+                     "The tester holds the output for 2 us a step.")
     return figure
 
 

@@ -32,7 +32,7 @@ def render(roots):
                 raise rundata.RunError(f"{folder}: DNL from {DATA} is {largest:.6g} LSB, "
                                        f"the bench printed dnl_lsb = {printed:.6g}")
             runs[corner].append({"cathodic": cathodic, "anodic": anodic, "steps": steps,
-                                 "largest": largest})
+                                 "largest": largest, "sample": rundata.is_sample(folder)})
 
     codes = list(range(rundata.CODES))
     step_codes = codes[1:]
@@ -45,18 +45,21 @@ def render(roots):
     anodic_axis = figure.add_subplot(grid[1, 1], sharex=cathodic_axis, sharey=cathodic_axis)
 
     for corner in CORNERS:
-        count = len(runs[corner])
+        samples = sum(1 for run in runs[corner] if run["sample"])
         worst = max(run["largest"] for run in runs[corner])
-        label = f"{corner}, DNL {worst:.3f} LSB" if count == 1 else \
-            f"{corner}, {count} samples, DNL up to {worst:.3f} LSB"
-        style = {"linewidth": 1.0 if count == 1 else 0.5, "alpha": 1.0 if count == 1 else 0.5}
+        label = f"{corner}, DNL {worst:.3f} LSB" if samples == 0 else \
+            f"{corner}, {samples} samples, DNL up to {worst:.3f} LSB"
         for index, run in enumerate(runs[corner]):
+            if run["sample"]:
+                style = {"linewidth": 0.5, "alpha": 0.5, "markersize": 1.5}
+            else:
+                style = {"linewidth": 1.2, "alpha": 1.0, "markersize": 2.5}
             shown = {"label": label} if index == 0 else {}
             transfer.plot(codes, run["cathodic"], color=COLOURS[corner], **style, **shown)
             transfer.plot(codes, run["anodic"], color=COLOURS[corner], linestyle="--", **style)
-            cathodic_axis.plot(step_codes, run["steps"]["cathodic"], marker="o", markersize=2,
+            cathodic_axis.plot(step_codes, run["steps"]["cathodic"], marker="o",
                                color=COLOURS[corner], **style)
-            anodic_axis.plot(step_codes, run["steps"]["anodic"], marker="o", markersize=2,
+            anodic_axis.plot(step_codes, run["steps"]["anodic"], marker="o",
                              color=COLOURS[corner], **style)
 
     transfer.set_title("Output current, cathodic solid, anodic dashed")
@@ -80,8 +83,8 @@ def render(roots):
     span = max(0.1, 1.25 * worst)
     anodic_axis.set_ylim(-span, span)
 
-    footnote(figure, "dnl bench, from the model with parameters from transistor block runs "
-                     f"at each corner; dotted lines at +-{LIMIT_LSB} LSB")
+    footnote(figure, "The dnl bench, from the model with its parameters from transistor block runs "
+                     f"at the same corner and draw. Dotted lines at +-{LIMIT_LSB} LSB.")
     return figure
 
 

@@ -35,8 +35,8 @@ def read_text(path):
 # ---------------------------------------------------------------------------
 # A sign-off or `signoff sim` output folder holds spec/BENCH/CORNER for a
 # nominal run and spec/BENCH/CORNER_sample_N for mismatch draws. The first
-# root that has the bench at the corner is used, and a nominal run there is
-# taken alone.
+# root that has the bench at the corner is used. Its nominal run comes
+# first, then the draws in order.
 
 def run_folders(roots, bench, corner):
     if not roots:
@@ -53,17 +53,21 @@ def run_folders(roots, bench, corner):
         if not os.path.isdir(folder):
             continue
         nominal = os.path.join(folder, corner)
-        if os.path.isdir(nominal):
-            return [nominal]
+        found = [nominal] if os.path.isdir(nominal) else []
         samples = []
         for name in os.listdir(folder):
             match = re.fullmatch(re.escape(corner) + r"_sample_(\d+)", name)
             if match and os.path.isdir(os.path.join(folder, name)):
                 samples.append((int(match.group(1)), os.path.join(folder, name)))
-        if samples:
-            return [path for _, path in sorted(samples)]
+        found += [path for _, path in sorted(samples)]
+        if found:
+            return found
     message = f"no run of bench {bench} at corner {corner} in {' '.join(roots)}"
     raise RunError("; ".join([message] + notes))
+
+
+def is_sample(folder):
+    return re.search(r"_sample_\d+$", os.path.normpath(folder)) is not None
 
 
 def run_label(folder):
@@ -120,7 +124,7 @@ def root_of(folder):
 # ---------------------------------------------------------------------------
 # Printed figures
 # ---------------------------------------------------------------------------
-# ngspice prints `name = number` for print and let, and meas adds its window
+# ngspice prints `name = number` for print, and meas adds its window
 # after the number, so only the first field after the sign is read.
 
 def figures(text, names, what="run log"):

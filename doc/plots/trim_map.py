@@ -24,7 +24,7 @@ def render(roots):
     netlists = None
     for corner in CORNERS:
         folders = rundata.run_folders(roots, BENCH, corner)
-        runs[corner] = [rundata.read_figures(folder, names) for folder in folders]
+        runs[corner] = [(folder, rundata.read_figures(folder, names)) for folder in folders]
         netlists = netlists or rundata.netlist_summary(rundata.root_of(folders[0]))
 
     figure = new_figure()
@@ -36,16 +36,22 @@ def render(roots):
     upper.plot(codes, [rundata.trim_map(code) for code in codes], color="#888888",
                linewidth=3, alpha=0.5, label="map 0.94 + 0.0075 code")
     for corner in CORNERS:
-        count = len(runs[corner])
-        label = corner if count == 1 else f"{corner}, {count} samples"
-        for index, values in enumerate(runs[corner]):
+        samples = sum(1 for folder, _ in runs[corner] if rundata.is_sample(folder))
+        labelled = False
+        for folder, values in runs[corner]:
             ratios = [values[name] for name in names]
             deviation = [100 * (ratio / rundata.trim_map(code) - 1) for code, ratio in zip(codes, ratios)]
-            shown = {"label": label} if index == 0 else {}
-            style = {"linewidth": 1.0 if count == 1 else 0.6, "alpha": 1.0 if count == 1 else 0.6}
+            if rundata.is_sample(folder):
+                style = {"linewidth": 0.6, "alpha": 0.5, "markersize": 1.5}
+            else:
+                style = {"linewidth": 1.2, "alpha": 1.0, "markersize": 2.5}
+            shown = {}
+            if not labelled:
+                shown["label"] = corner if samples == 0 else f"{corner}, {samples} samples"
+                labelled = True
             upper.plot(codes, ratios, marker="o", markersize=3, linestyle="none",
                        color=COLOURS[corner], **shown)
-            lower.plot(codes, deviation, marker="o", markersize=2.5, color=COLOURS[corner], **style)
+            lower.plot(codes, deviation, marker="o", color=COLOURS[corner], **style)
 
     upper.set_ylabel("Mirror ratio to code 8")
     upper.set_title("Anodic current at code 31 for every trim code, output at vret")
@@ -59,8 +65,8 @@ def render(roots):
     lower.set_xticks(codes)
     lower.set_xlim(-0.5, codes[-1] + 0.5)
 
-    footnote(figure, f"trim-map bench, typical, slow and fast, {netlists}; "
-                     f"dotted lines at +-{MAP_LIMIT_PCT} %")
+    footnote(figure, f"Trim-map bench, typical, slow and fast, {netlists}. "
+                     f"Dotted lines at +-{MAP_LIMIT_PCT} %.")
     return figure
 
 
