@@ -4,8 +4,10 @@
 # Generated figure: doc/opastim_dac_transfer.png is written by this script
 # from the model_codes.txt files of the dnl bench at typical, slow and fast
 # (`make plot-runs`, then `make plots`).
-# No PNG is committed yet, because no dnl bench was in the configuration
-# when the other plots were made.
+# The committed PNG comes from `signoff sim signoff/opastim.toml dnl
+# --corner typical,slow,fast --samples 20` on a clone of the model's branch
+# at commit d4f99fc, nominal and 20 draws at each corner, because that
+# branch was not yet merged here.
 
 import rundata
 from figure import COLOURS, CORNERS, footnote, main, new_figure
@@ -44,23 +46,25 @@ def render(roots):
     cathodic_axis = figure.add_subplot(grid[0, 1])
     anodic_axis = figure.add_subplot(grid[1, 1], sharex=cathodic_axis, sharey=cathodic_axis)
 
+    # Draws are dots beside each code, a corner apiece, so none hides another
+    offsets = {"typical": 0.0, "slow": -0.25, "fast": 0.25}
     for corner in CORNERS:
-        samples = sum(1 for run in runs[corner] if run["sample"])
+        samples = [run for run in runs[corner] if run["sample"]]
+        nominal = [run for run in runs[corner] if not run["sample"]]
         worst = max(run["largest"] for run in runs[corner])
-        label = f"{corner}, DNL {worst:.3f} LSB" if samples == 0 else \
-            f"{corner}, {samples} samples, DNL up to {worst:.3f} LSB"
-        for index, run in enumerate(runs[corner]):
-            if run["sample"]:
-                style = {"linewidth": 0.5, "alpha": 0.5, "markersize": 1.5}
-            else:
-                style = {"linewidth": 1.2, "alpha": 1.0, "markersize": 2.5}
+        label = f"{corner}, DNL {worst:.3f} LSB" if not samples else \
+            f"{corner}, {len(samples)} samples, DNL up to {worst:.3f} LSB"
+        for index, run in enumerate(nominal or samples):
             shown = {"label": label} if index == 0 else {}
-            transfer.plot(codes, run["cathodic"], color=COLOURS[corner], **style, **shown)
-            transfer.plot(codes, run["anodic"], color=COLOURS[corner], linestyle="--", **style)
-            cathodic_axis.plot(step_codes, run["steps"]["cathodic"], marker="o",
-                               color=COLOURS[corner], **style)
-            anodic_axis.plot(step_codes, run["steps"]["anodic"], marker="o",
-                             color=COLOURS[corner], **style)
+            transfer.plot(codes, run["cathodic"], color=COLOURS[corner], **shown)
+            transfer.plot(codes, run["anodic"], color=COLOURS[corner], linestyle="--")
+        for axis, phase in ((cathodic_axis, "cathodic"), (anodic_axis, "anodic")):
+            for run in nominal:
+                axis.plot(step_codes, run["steps"][phase], color=COLOURS[corner], linewidth=0.8)
+            shifted = [code + offsets[corner] for code in step_codes]
+            for run in samples:
+                axis.plot(shifted, run["steps"][phase], marker="o", markersize=1.5, linestyle="none",
+                          color=COLOURS[corner], alpha=0.6)
 
     transfer.set_title("Output current, cathodic solid, anodic dashed")
     transfer.set_xlabel("Code")
@@ -83,8 +87,8 @@ def render(roots):
     span = max(0.1, 1.25 * worst)
     anodic_axis.set_ylim(-span, span)
 
-    footnote(figure, "The dnl bench, from the model with its parameters from transistor block runs "
-                     f"at the same corner and draw. Dotted lines at +-{LIMIT_LSB} LSB.")
+    footnote(figure, "The dnl bench, from the model with parameters from transistor runs at each "
+                     f"corner and draw. Lines are nominal, dots are draws. The limit is +-{LIMIT_LSB} LSB.")
     return figure
 
 
