@@ -50,8 +50,9 @@ celec electrode vret 25n
 
 * The driver's edge delays are slow RC ramps sensed by gates. At the
 * default tolerance their crossings moved by up to 17 ns, which is 0.6 % of a
-* one-cycle pulse.
-.options reltol=1e-4
+* one-cycle pulse. Bypassing unchanged devices moved the net charge by
+* 0.002 % and the peak by 0.03 uA at fast.
+.options reltol=1e-4 bypass=1
 .tran 20n 28u 0 100n
 .save i(vprobe)
 

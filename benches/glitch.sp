@@ -49,7 +49,9 @@ celec electrode vret 25n
 
 .csparam half = {vccd / 2}
 
-.tran 5n 216u 0 100n
+* The edges set their own steps: 20, 100 and 250 ns at most gave the same
+* edge currents within 0.2 %.
+.tran 5n 216u 0 250n
 .save i(vprobe) v(cath) v(anod)
 
 .control

@@ -68,6 +68,10 @@ celec_long elec_long vret_long 25n
 * fails to wake would hide a working bias. Vector arithmetic is used in place
 * of meas, so no figure can rest on a failed measure. The settling time is
 * taken at the first sample back inside the band, which errs late.
+* Unchanged devices are bypassed, which moved the slow corner's figure by
+* 0.04 us, less than the 0.5 us step.
+.options bypass=1
+
 .control
 save @m.xbias_short.xn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias_long.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 10n 1.05m 0 0.5u
