@@ -282,7 +282,10 @@ set. Figures "on the extracted core" come from the sign-off run of
      - A CPU budget for every bench, the trim map from one run a draw, no fault
        aimed at a row with samples.
      - CI wall time printed by ``.ci/run`` and recorded in the README:
-       1528 s on 8 cores with the extracted core.
+       1528 s on 8 cores with the extracted core, 1908 s once the model,
+       the sequencer's benches and the flow were added, and 1140 s after
+       the trim bench ran as one ngspice session with bypassed devices
+       (failure note 24).
    * - 26
      - A model that adds bits measured one at a time misses the anodic phase
        under mismatch, because the mirror's ratio moves with its total

@@ -301,3 +301,23 @@ folder, and the ``dnl`` block run, which reads only settled averages,
 loosens ``trtol`` to 40 and bypasses unchanged devices. A mismatch draw
 took 10.4 s of CPU at typical, and its DNL moved by 0.002 LSB against
 default settings.
+
+24. CI over its 30-minute aim
+=============================
+
+With the model, the sequencer's benches and the flow added, ``.ci/run``
+took 1908 s on a clean clone (commit f932424). The trim bench's 30 draws
+took half of the sign-off's CPU, each draw running two ngspice processes
+and five transients of 246 us. The planted faults run their corners one
+after another, so the fault on the one-cycle balance bench, at a tight
+tolerance, took 486 s alone.
+
+Fix: the trim bench runs one ngspice session in pipe mode, hands the
+measured currents to the trim procedure and then runs the pulses, so the
+repeated measurement is gone. The measurement holds 20 us phases, the
+trimmed pulse is not run again at trim code 8, and unchanged devices are
+bypassed in the trim, balance and start-up benches. The code-1 pulse moved
+from the balance bench into the edge-glitch bench, whose phases now take
+250 ns steps at most, and the wake, compliance and sleep benches were
+shortened. Their figures moved by at most 0.02 % of the phase charge.
+``.ci/run`` then took 1140 s (commit 383eb8a).
