@@ -319,5 +319,6 @@ trimmed pulse is not run again at trim code 8, and unchanged devices are
 bypassed in the trim, balance and start-up benches. The code-1 pulse moved
 from the balance bench into the edge-glitch bench, whose phases now take
 250 ns steps at most, and the wake, compliance and sleep benches were
-shortened. Their figures moved by at most 0.02 % of the phase charge.
+shortened. The charge figures moved by at most 0.02 % of the phase
+charge, and the wake figures by under 0.2 %.
 ``.ci/run`` then took 1140 s (commit 383eb8a).
