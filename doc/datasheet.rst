@@ -189,8 +189,8 @@ timing diagram shows one pulse with a duration of 2.
     out (I)   ---------\_______/^^^^^^^\-------
                    wake  cathodic anodic  sleep
 
-The wake cycle (3.2 us) covers the stage's wake-up: the bias of the
-cascodes and the mirror settle within 2 us of ``en``. The edges inside the
+The wake cycle (3.2 us) covers the stage's wake-up, because the cascode
+biases and the mirror settle within 2 us of ``en``. The edges inside the
 stage are ordered by ``opastim_driver`` with its own delays, because the
 clock is far too slow for them. At the cathodic start the DAC is seen off
 at its filtered steering lines, steering opens, the weak switch closes and
@@ -442,9 +442,9 @@ table, 23,170 checks over 2,313 cycles: every pairing of amplitudes and
 durations 1, 2, 16 and 31, a start in each busy state, a zero duration, a
 reset in each state, back-to-back pulses and 1,500 cycles of seeded random
 stimulus. The reset test starts with every output unknown. The flow rows
-come from the routed sequencer, 86 cells in a die of 60 by 60 um. Setup is timed at the
-``ss_n40C_1v60`` view and hold at the ``ff_n40C_1v95`` view, each with a
-5 % derate. The flow's final netlist then passes the same logic bench on
+come from the routed sequencer, 86 cells in a die of 60 by 60 um. Setup
+is timed at the ``ss_n40C_1v60`` view and hold at the ``ff_n40C_1v95``
+view, each with a 5 % derate. The flow's final netlist then passes the same logic bench on
 the PDK's functional cell models.
 
 The curves below come from the same extracted run. The two pulses of the
