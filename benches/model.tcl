@@ -200,7 +200,7 @@ proc model::transistors {header netlist stage} {
 vvdd  vdd  0 pwl(0 0 1u {vdd})
 vvccd vccd 0 pwl(0 0 1u {vccd})
 xbias iref vdd 0 opastim_bias
-xstage out iref en cath anod code0 code1 code2 code3 code4
+xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage}]
 }
 

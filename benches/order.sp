@@ -35,7 +35,7 @@ rt1 0   trim1 10k
 rt2 0   trim2 10k
 rt3 vdd trim3 10k
 
-xstage out iref en cath anod code0 code1 code2 code3 code4
+xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
 
 * tester holds the output at vret

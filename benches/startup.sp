@@ -27,7 +27,7 @@ rt1_short   0          trim1_short 10k
 rt2_short   0          trim2_short 10k
 rt3_short   vdd_short  trim3_short 10k
 
-xstage_short out_short iref_short en_short cath_short anod_short
+xstage_short out_short vret_short iref_short en_short cath_short anod_short 0
 + code0_short code1_short code2_short code3_short code4_short
 + trim0_short trim1_short trim2_short trim3_short vdd_short vccd_short 0 opastim_stage
 relec_short out_short  elec_short 4k
@@ -55,7 +55,7 @@ rt1_long   0         trim1_long 10k
 rt2_long   0         trim2_long 10k
 rt3_long   vdd_long  trim3_long 10k
 
-xstage_long out_long iref_long en_long cath_long anod_long
+xstage_long out_long vret_long iref_long en_long cath_long anod_long 0
 + code0_long code1_long code2_long code3_long code4_long
 + trim0_long trim1_long trim2_long trim3_long vdd_long vccd_long 0 opastim_stage
 relec_long out_long  elec_long 4k

@@ -117,7 +117,7 @@ evret vret 0 vdd 0 0.5
 
 * Bias and stage
 xbias iref vdd 0 opastim_bias
-xstage stage_out iref en cath anod code0 code1 code2 code3 code4
+xstage stage_out vret iref en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
 vprobe stage_out out 0
 

@@ -44,7 +44,7 @@ rt1 trim1_s trim1 10k
 rt2 trim2_s trim2 10k
 rt3 trim3_s trim3 10k
 
-xstage out iref en cath anod code0 code1 code2 code3 code4
+xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
 
 * tester holds the output at vret

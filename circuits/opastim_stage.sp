@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * opastim_stage.sp               one stimulator channel, shifters to output
 * ---------------------------------------------------------------------------
-.subckt opastim_stage out iref en cath anod code0 code1 code2 code3 code4
-+ trim0 trim1 trim2 trim3 vdd vccd vss
+.subckt opastim_stage out vret iref en cath anod short code0 code1 code2 code3
++ code4 trim0 trim1 trim2 trim3 vdd vccd vss
 
 * level shifters
 xshift_en   en    en_h    en_hb    vccd vdd vss opastim_lshift
