@@ -59,7 +59,7 @@ rt3 high_s trim3 10k
 
 xcore out vbn vcn vpc en b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
 + trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
-+ aweak aweakb amain amainb arel arelb vdd 0 opastim_core
++ aweak aweakb amain amainb arel arelb vret 0 vdd vdd 0 opastim_core
 
 * tester holds the output at vret
 vret vret 0 {vdd/2}

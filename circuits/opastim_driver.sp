@@ -6,16 +6,18 @@
 * complement, so it moves last and stands for the pair. A main switch's two
 * gates move together, so both are sensed.
 
-.subckt opastim_driver en cath anod code0 code1 code2 code3 code4
+.subckt opastim_driver en cath anod code0 code1 code2 code3 code4 shortreq
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
++ short shortb
 + b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb vdd vss
 
 * ===========================================================================
 * Phase requests
 * ===========================================================================
-xcathodicb  cath en          cathodicb       vdd vss opastim_nand2
+* A phase waits for the shorting path to be seen open.
+xcathodicb  cath en sopen    cathodicb       vdd vss opastim_nand3
 xcathodic   cathodicb        cathodic        vdd vss opastim_inv
-xanodicb    anod en          anodicb         vdd vss opastim_nand2
+xanodicb    anod en sopen    anodicb         vdd vss opastim_nand3
 xanodic     anodicb          anodic          vdd vss opastim_inv
 
 * ===========================================================================
@@ -36,6 +38,10 @@ xcmainlow   cmain            cmainlow        vdd vss opastim_inv wn=0.5 wp=4
 xcclosed    cmainlow cmainb  cclosed         vdd vss opastim_nor2 wn=2 wp=1
 xamainlow   amain            amainlow        vdd vss opastim_inv wn=0.5 wp=4
 xaclosed    amainlow amainb  aclosed         vdd vss opastim_nor2 wn=2 wp=1
+
+* shorting path open, sensed as a main switch
+xshortbon   shortb           shortbon        vdd vss opastim_inv wn=0.5 wp=4
+xsopen      short shortbon   sopen           vdd vss opastim_nor2 wn=2 wp=1
 
 * DAC off, seen on the filtered steering lines
 * The sense trips near the NMOS threshold, which at the slow corner is above
@@ -135,6 +141,16 @@ xarel       arelb            arel            vdd vss opastim_inv wn=1.5 wp=3
 * instead of being cut by the switch, whose charge would add to it.
 xarelgone   arelb            arelgone        vdd vss opastim_delay length=200 side=10
 xarelheld   arelgone         arelheld        vdd vss opastim_inv
+
+* ===========================================================================
+* Shorting switch
+* ===========================================================================
+* Closed on request once both output paths are seen open. It is driven in
+* sleep too, so its gates never float.
+xshortsetb  shortreq copen aopen shortsetb   vdd vss opastim_nand3
+xshortdrive shortsetb        shortdrive      vdd vss opastim_inv
+xshortb     shortdrive       shortb          vdd vss opastim_inv wn=2 wp=4
+xshort      shortb           short           vdd vss opastim_inv wn=2 wp=4
 
 * ===========================================================================
 * Bias enable

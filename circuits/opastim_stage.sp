@@ -13,10 +13,21 @@ xshift_c1   code1 code1_h code1_hb vccd vdd vss opastim_lshift
 xshift_c2   code2 code2_h code2_hb vccd vdd vss opastim_lshift
 xshift_c3   code3 code3_h code3_hb vccd vdd vss opastim_lshift
 xshift_c4   code4 code4_h code4_hb vccd vdd vss opastim_lshift
+xshift_sh   short short_h short_hb vccd vdd vss opastim_lshift
+
+* logic supply loss
+* The shifters keep their last state when vccd falls, so en and the phases
+* are forced low and shorting is requested from the vdd domain.
+xvccdsense  vccd vccdok vccdlost vdd vss opastim_vccdsense
+xen_q       en_hb vccdlost   en_q    vdd vss opastim_nor2 wn=2 wp=8
+xcath_q     cath_hb vccdlost cath_q  vdd vss opastim_nor2 wn=2 wp=8
+xanod_q     anod_hb vccdlost anod_q  vdd vss opastim_nor2 wn=2 wp=8
+xshort_q    short_hb vccdok  short_q vdd vss opastim_nand2
 
 * edge order
-xdriver en_h cath_h anod_h code0_h code1_h code2_h code3_h code4_h
+xdriver en_q cath_q anod_q code0_h code1_h code2_h code3_h code4_h short_q
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
++ shortg shortgb
 + b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb vdd vss
 + opastim_driver
 
@@ -24,8 +35,8 @@ xdriver en_h cath_h anod_h code0_h code1_h code2_h code3_h code4_h
 xcbias iref awake awakeb vbn vcn vpc ready vdd vss opastim_cbias
 
 * output stage
-xcore out vbn vcn vpc en_h b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
+xcore out vbn vcn vpc en_q b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
 + trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
-+ aweak aweakb amain amainb arel arelb vdd vss opastim_core
++ aweak aweakb amain amainb arel arelb vret shortg shortgb vdd vss opastim_core
 
 .ends opastim_stage

@@ -33,3 +33,16 @@ xr mid out vss sky130_fd_pr__res_high_po w=0.35 l=60
 xn xn on  vg vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp xn onb vg vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends opastim_steer_switch
+
+* ---------------------------------------------------------------------------
+* Shorting switch, joins the output to the return in Short
+* ---------------------------------------------------------------------------
+* res_generic_po 1 x 80, about 3.9 kOhm typical and 3.4 to 4.5 kOhm at the
+* resistor corners: from an electrode charged to vret +-0.9 V the onset
+* current stays under 125 uA. The gate sits at the vret end, where both of
+* its halves conduct, so the main switch's halves serve unchanged.
+.subckt opastim_short_switch out vret on onb vdd vss
+xr out mid sky130_fd_pr__res_generic_po w=1 l=80
+xn mid on  vret vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xp mid onb vret vdd sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+.ends opastim_short_switch

@@ -40,8 +40,10 @@ scale). Holding it off with a fast pull-up at the anodic end coupled about
 80 fC through the cascodes' gate-drain overlap, which gave 126 uA in the
 whole-channel bench at typical.
 
-Fix: the three devices that move the output cascode gate ``vpco`` are
-0.5/4, so the gate moves over tens of ns in both directions.
+Fix: the output cascode gate ``vpco`` moves through a ``res_high_po`` of
+0.35 x 40 um and a 12 x 12 um MIM capacitor, about 37 kOhm and 0.29 pF, so
+it moves over tens of ns in both directions. The three devices that switch
+it (release and hold) are W=1 L=0.5.
 
 4. Trim map far from its nominal
 ================================
@@ -273,7 +275,7 @@ Fix: ``SLOW_LIB_FILES`` and the ``flow`` bench's setup check use
 ``ss_n40C_1v60``. The fast view, ``ff_n40C_1v95``, was already the one
 with the least hold slack (0.2868 ns against 0.3045 ns for
 ``ff_100C_1v95`` on the same layout).
-=======
+
 22. Anodic current read before the mirror settled
 =================================================
 

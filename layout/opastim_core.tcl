@@ -21,6 +21,8 @@ set steer_n_w   4
 set steer_n_l   0.5
 set steer_p_w   8
 set steer_p_l   0.5
+set short_r_w   1
+set short_r_l   80
 
 set source_w    6
 set source_l    6
@@ -154,6 +156,22 @@ proc res_cell {l} {
     save $name
 }
 
+# The shorting path's resistor is generic poly: its sheet resistance
+# spreads less over the corners than the high-resistance poly's.
+proc generic_name {w l} {
+    return [string map {. p} rpo_${w}x$l]
+}
+
+proc generic_cell {w l} {
+    set name [generic_name $w $l]
+    load $name -quiet
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_generic_po_draw [dict merge \
+        [sky130::sky130_fd_pr__res_generic_po_defaults] \
+        [list w $w l $l guard 0]]
+    save $name
+}
+
 proc cap_name {w} {
     return [string map {. p} mim_${w}x$w]
 }
@@ -194,6 +212,7 @@ foreach {kind w l} [list \
 res_cell $filter_r_l
 res_cell $weak_r_l
 res_cell $vpco_r_l
+generic_cell $short_r_w $short_r_l
 cap_cell $filter_c_w
 
 # ---------------------------------------------------------------------------
@@ -268,11 +287,12 @@ set bus_nets {
     cwmid awmid
     input output tg0 tg1 tg2 tg3 vpc vpco vprel en arel arelb
     trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3
+    vret short shortb smid
 }
 set port_nets {
     out vbn vcn vpc en b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
     trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
-    aweak aweakb amain amainb arel arelb vdd vss
+    aweak aweakb amain amainb arel arelb vret short shortb vdd vss
 }
 
 # The output nodes' own capacitance slows the equalisation through the
@@ -543,15 +563,17 @@ set y [expr {$dac_y + $dac_rows * $unit_h + 1.0}]
 # ---------------------------------------------------------------------------
 # Switches
 # ---------------------------------------------------------------------------
-# Steering, cathodic weak and main, anodic weak and main. The NMOS halves
-# form one row and the PMOS halves a row in a well above, each over its
-# own NMOS half, so both output paths see the same surroundings.
+# Steering, cathodic weak and main, anodic weak and main, then the shorting
+# gate. The NMOS halves form one row and the PMOS halves a row in a well
+# above, each over its own NMOS half, so both output paths see the same
+# surroundings.
 lassign [device_row $y [list \
     [list nfet $steer_n_w $steer_n_l xn steer  vg] \
     [list nfet $weak_n_w  $weak_n_l  xn cweak  cwmid] \
     [list nfet $main_n_w  $main_n_l  xn cmain  out] \
     [list nfet $weak_n_w  $weak_n_l  xp aweak  awmid] \
-    [list nfet $main_n_w  $main_n_l  xp amain  out]]] pins base right
+    [list nfet $main_n_w  $main_n_l  xp amain  out] \
+    [list nfet $main_n_w  $main_n_l  smid short vret]]] pins base right
 ptap_strip $block_x $right [expr {$y + 0.45}]
 rail vss $block_x [expr {$y + 0.45}] 0.7
 set y [expr {[channel $base $pins] + 3.0}]
@@ -561,7 +583,8 @@ lassign [device_row $y [list \
     [list pfet $weak_p_w  $weak_p_l  xn cweakb cwmid] \
     [list pfet $main_p_w  $main_p_l  xn cmainb out] \
     [list pfet $weak_p_w  $weak_p_l  xp aweakb awmid] \
-    [list pfet $main_p_w  $main_p_l  xp amainb out]]] pins base right
+    [list pfet $main_p_w  $main_p_l  xp amainb out] \
+    [list pfet $main_p_w  $main_p_l  smid shortb vret]]] pins base right
 rect nwell [expr {$block_x - 0.6}] [expr {$y - 0.6}] [expr {$right + 0.6}] [expr {$base - 0.2}]
 ntap_strip $block_x $right [expr {$y + 0.45}]
 rail vdd $block_x [expr {$y + 0.45}] 0.7
@@ -570,18 +593,20 @@ set y [expr {[channel [expr {$base + 0.4}] $pins] + 1.5}]
 # ---------------------------------------------------------------------------
 # Resistors
 # ---------------------------------------------------------------------------
-# weak switch resistors, then the bit line filters' resistors
-set resistors [list $weak_r_l cwmid out $weak_r_l awmid out]
+# weak switch resistors, the bit line filters' resistors, then the
+# shorting path's. Both kinds have their contacts 1 um past each end.
+set resistors [list [res_name $weak_r_l] $weak_r_l cwmid out [res_name $weak_r_l] $weak_r_l awmid out]
 for {set bit 0} {$bit < 5} {incr bit} {
-    lappend resistors $filter_r_l b$bit s$bit $filter_r_l bb$bit sb$bit
+    lappend resistors [res_name $filter_r_l] $filter_r_l b$bit s$bit [res_name $filter_r_l] $filter_r_l bb$bit sb$bit
 }
-lappend resistors $vpco_r_l vprel vpco
+lappend resistors [res_name $vpco_r_l] $vpco_r_l vprel vpco
+lappend resistors [generic_name $short_r_w $short_r_l] $short_r_l smid out
 set pins {}
 set x [expr {$block_x + 1.0}]
 set bottom [expr {$y + 1.0}]
-foreach {l lower upper} $resistors {
+foreach {cell l lower upper} $resistors {
     set y0 [expr {$bottom + $l / 2.0 + 2.1}]
-    place [res_name $l] $x $y0  ;# one row, one orientation, so the filters match each other
+    place $cell $x $y0  ;# one row, one orientation, so the filters match each other
     set y_low [expr {$y0 - $l / 2.0 - 1.0}]
     set y_high [expr {$y0 + $l / 2.0 + 1.0}]
     via1 $x $y_low
