@@ -204,7 +204,7 @@ xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage}]
 }
 
-proc model::behavioural {vdd vccd parameters} {
+proc model::behavioural {vdd vccd parameters {short 0}} {
     set card [card $parameters]
     return [subst -nocommands {.param vdd=$vdd vccd=$vccd
 .options method=gear
@@ -212,7 +212,7 @@ proc model::behavioural {vdd vccd parameters} {
 * Supplies and model
 vvdd  vdd  0 pwl(0 0 1u {vdd})
 vvccd vccd 0 pwl(0 0 1u {vccd})
-nchannel out en cath anod code0 code1 code2 code3 code4
+nchannel out vret en cath anod $short code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 channel
 $card}]
 }
@@ -574,7 +574,7 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3_source trim3 10k
 
-nchannel out en cath anod code0 code1 code2 code3 code4
+nchannel out vret en cath anod 0 code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 channel
 $card
 
@@ -596,4 +596,258 @@ proc model::code_control {osdi vccd} {
         lappend lines "alter $source dc = 0"
     }
     return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+# Record of pulses
+# ---------------------------------------------------------------------------
+# Pulses of code 31 and 31 cycles at 300 Hz into the electrode, one at the
+# start of every period from the wake time on. en rises at a pulse's start,
+# the first phase follows one cycle later, and en falls with the second
+# phase. The shorting input is high from there to the next start.
+
+namespace eval model {
+    variable record_period 3.33333333e-3
+    variable record_pulses 1000
+    variable record_code   31
+    variable record_cycles 31
+    variable record_steps  40
+    variable electrode_capacitance 25e-9
+}
+
+proc model::pulse_length {cycles gap} {
+    variable cycle
+    return [expr {(1 + 2 * $cycles) * $cycle + $gap}]
+}
+
+# Start and end of every pulse
+proc model::pulse_spans {count first period length} {
+    if {$count < 1} {
+        error "at least one pulse is needed, $count given"
+    }
+    if {$length <= 0 || $length >= $period} {
+        error "pulse length $length must lie between 0 and the period $period"
+    }
+    set spans {}
+    for {set pulse 0} {$pulse < $count} {incr pulse} {
+        set start [expr {$first + $pulse * $period}]
+        lappend spans [list $start [expr {$start + $length}]]
+    }
+    return $spans
+}
+
+# One input through the tester's 2 kOhm, high for "width" seconds from
+# "delay" in every period, or held low
+proc model::pulse_input {input delay width period} {
+    variable control_edge
+    if {$width <= 0} {
+        set source 0
+    } else {
+        set source [format "pulse(0 {vccd} %s %s %s %s %s)" [seconds $delay] $control_edge \
+            $control_edge [seconds [expr {$width - $control_edge}]] [seconds $period]]
+    }
+    return [format "v%-6s %-12s 0 %s\nr%-6s %-12s %-6s 2k" \
+        $input ${input}_drive $source $input ${input}_drive $input]
+}
+
+# Model into the electrode. The order names the first phase, and the gap
+# lies between the phases.
+proc model::record_deck {title vdd vccd parameters trim count order gap shorted} {
+    variable wake_time
+    variable cycle
+    variable record_period
+    variable record_code
+    variable record_cycles
+    variable record_steps
+    variable electrode_capacitance
+
+    if {$order ni {cathodic anodic}} {
+        error "order must be cathodic or anodic first, not $order"
+    }
+    if {$trim < 0 || $trim > 15} {
+        error "trim code $trim lies outside 0 to 15"
+    }
+    set phase  [expr {$record_cycles * $cycle}]
+    set length [pulse_length $record_cycles $gap]
+    set end    [expr {$wake_time + $count * $record_period}]
+    lassign [expr {$order eq "cathodic" ? {cath anod} : {anod cath}}] first second
+
+    set inputs [list \
+        [pulse_input en $wake_time $length $record_period] \
+        [pulse_input $first [expr {$wake_time + $cycle}] $phase $record_period] \
+        [pulse_input $second [expr {$wake_time + $cycle + $phase + $gap}] $phase $record_period] \
+        [pulse_input short [expr {$wake_time + $length}] \
+            [expr {$shorted ? $record_period - $length : 0}] $record_period]]
+    lappend inputs "vcode  code_drive   0 {vccd}"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend inputs [format "rcode%d code%d        %-12s 2k" $bit $bit \
+            [expr {($record_code >> $bit) & 1 ? "code_drive" : "0"}]]
+    }
+    lappend inputs "vtrim  trim_drive   0 {vdd}"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend inputs [format "rtrim%d trim%d        %-12s 10k" $bit $bit \
+            [expr {($trim >> $bit) & 1 ? "trim_drive" : "0"}]]
+    }
+    set inputs [join $inputs \n]
+    set circuit [behavioural $vdd $vccd $parameters short]
+    set step [seconds [expr {$record_period / $record_steps}]]
+    set end [seconds $end]
+
+    return [subst -nocommands {$title
+$circuit
+
+$inputs
+
+* Electrode
+evret      vret      0         vdd 0 0.5
+vout       out       electrode 0
+relectrode electrode plate     4k
+celectrode plate     vret      $electrode_capacitance
+
+.tran 1u $end 0 $step
+.save i(vout) v(plate) v(vret)
+}]
+}
+
+# Electrode voltage of a one-pulse deck where the second phase starts and
+# at the end. The capacitor integrates with the record's own steps, where
+# integrating the current between coarse points would be 0.05 % off.
+proc model::record_measures {gap} {
+    variable wake_time
+    variable cycle
+    variable record_cycles
+    variable record_period
+    set split [seconds [expr {$wake_time + $cycle + $record_cycles * $cycle + $gap}]]
+    set end [seconds [expr {$wake_time + $record_period}]]
+    return [join [list "let held = v(plate) - v(vret)" \
+        "meas tran v_first find held at=$split" \
+        "meas tran v_second find held at=$end"] \n]
+}
+
+# Phase charges, signed as leaving the stage, from those two voltages
+proc model::record_charges {values order} {
+    variable electrode_capacitance
+    require_numbers $values {v_first v_second}
+    set first [expr {$electrode_capacitance * [dict get $values v_first]}]
+    set second [expr {$electrode_capacitance * ([dict get $values v_second] - [dict get $values v_first])}]
+    switch -- $order {
+        cathodic {return [list $first $second]}
+        anodic   {return [list $second $first]}
+    }
+    error "order must be cathodic or anodic first, not $order"
+}
+
+# Trim codes one off the best. The anodic charge scales with the trim
+# ratio, so the net charge of every code follows from one pulse at trim
+# code 8. The code below the best is taken, and the one above when the best
+# is code 0.
+proc model::record_trim {cathodic anodic parameters} {
+    variable middle_trim
+    lassign [measure::magnitudes $cathodic $anodic] cathodic anodic
+    set names {}
+    for {set trim 0} {$trim < 16} {incr trim} {lappend names trim_ratio$trim}
+    require_numbers $parameters $names
+    set reference [dict get $parameters trim_ratio$middle_trim]
+
+    set nets {}
+    for {set trim 0} {$trim < 16} {incr trim} {
+        lappend nets [expr {$anodic * [dict get $parameters trim_ratio$trim] / $reference - $cathodic}]
+    }
+    set best 0
+    for {set trim 1} {$trim < 16} {incr trim} {
+        if {abs([lindex $nets $trim]) < abs([lindex $nets $best])} {
+            set best $trim
+        }
+    }
+    set off [expr {$best > 0 ? $best - 1 : 1}]
+    return [list $best $off [expr {[lindex $nets $off] / $cathodic * 100.0}]]
+}
+
+# wrdata table of time and the electrode's voltage
+proc model::read_wave {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: no such readable file"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0 0] ne "time" || [llength [lindex $lines 0]] != 2} {
+        error "$path: header '[lindex $lines 0]' is not time and one voltage"
+    }
+    set times {}
+    set volts {}
+    set previous -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != 2} {
+            error "$path:$number: expected two numbers: $line"
+        }
+        lassign $line time volt
+        if {![is_number $time] || ![is_number $volt]} {
+            error "$path:$number: not a number: $line"
+        }
+        if {$time < $previous} {
+            error "$path:$number: time falls"
+        }
+        set previous $time
+        lappend times $time
+        lappend volts $volt
+    }
+    if {[llength $times] < 2} {
+        error "$path: fewer than two time points"
+    }
+    return [list $times $volts]
+}
+
+# Largest magnitude outside every pulse, from each second phase's end to the
+# next start, and the value at each pulse's end
+proc model::held_between {times volts spans} {
+    if {[llength $times] != [llength $volts] || [llength $times] < 2} {
+        error "[llength $times] times and [llength $volts] voltages given"
+    }
+    if {[llength $spans] == 0} {
+        error "no pulses"
+    }
+    if {[lindex $times end] < [lindex $spans end 1]} {
+        error "the wave ends at [lindex $times end], before the last pulse ends at [lindex $spans end 1]"
+    }
+    set largest -1.0
+    set ends {}
+    set pulse 0
+    lassign [lindex $spans 0] start end
+    set previous_time [lindex $times 0]
+    set previous_volt [lindex $volts 0]
+    foreach time $times volt $volts {
+        while {$pulse < [llength $spans] && $time >= $end} {
+            if {$time == $previous_time} {
+                lappend ends $volt
+            } else {
+                set share [expr {($end - $previous_time) / ($time - $previous_time)}]
+                lappend ends [expr {$previous_volt + $share * ($volt - $previous_volt)}]
+            }
+            set largest [expr {max($largest, abs([lindex $ends end]))}]
+            incr pulse
+            if {$pulse < [llength $spans]} {
+                lassign [lindex $spans $pulse] start end
+            }
+        }
+        if {$pulse == [llength $spans] || $time <= $start} {
+            set largest [expr {max($largest, abs($volt))}]
+        }
+        set previous_time $time
+        set previous_volt $volt
+    }
+    return [list $largest $ends]
+}
+
+# Last value of a wave that reaches the deck's end
+proc model::final_value {times volts end} {
+    if {[llength $times] == 0 || [llength $times] != [llength $volts]} {
+        error "[llength $times] times and [llength $volts] voltages given"
+    }
+    if {abs([lindex $times end] - $end) > 1e-9 * $end} {
+        error "the wave ends at [lindex $times end], not at $end"
+    }
+    return [lindex $volts end]
 }

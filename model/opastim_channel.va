@@ -4,9 +4,11 @@
 // The model stands for the bias and the stage together. The benches pass
 // every parameter that their block runs measure, at the same corner and
 // mismatch draw, on the model card. The defaults are designed values, and
-// only tau_wake, the headroom voltages and vwidth keep them in every bench.
-// The dnl bench holds the output at vret at trim code 8 in operating
-// points, where the trim map, conductances and edge constants do not act.
+// only tau_wake, the headroom voltages, r_short and vwidth keep them in
+// every bench. The dnl bench holds the output at vret at trim code 8 in
+// operating points, where the trim map, conductances and edge constants do
+// not act. The phases follow cath and anod in either order and with any gap
+// between them, because each has its own lag.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -15,12 +17,12 @@
 `define level(x, reference, width) (0.5 * (1.0 + tanh(((x) - 0.5 * (reference)) / (width))))
 `define blend(low, high, s) ((low) + ((high) - (low)) * (s))
 
-module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
+module opastim_channel(out, vret, en, cath, anod, short, code0, code1, code2, code3, code4,
                        trim0, trim1, trim2, trim3, vdd, vccd, vss);
-    inout out, vdd, vccd, vss;
-    input en, cath, anod, code0, code1, code2, code3, code4;
+    inout out, vret, vdd, vccd, vss;
+    input en, cath, anod, short, code0, code1, code2, code3, code4;
     input trim0, trim1, trim2, trim3;
-    electrical out, en, cath, anod, code0, code1, code2, code3, code4;
+    electrical out, vret, en, cath, anod, short, code0, code1, code2, code3, code4;
     electrical trim0, trim1, trim2, trim3, vdd, vccd, vss;
     electrical en_state, cath_state, anod_state;
 
@@ -78,6 +80,10 @@ module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
     parameter real tau_anod_on  = 300e-9 from (0:inf);
     parameter real tau_anod_off = 50e-9  from (0:inf);
 
+    // shorting path from out to vret (Ohm), transmission gate and a poly
+    // resistor of 3.5 to 6 kOhm
+    parameter real r_short = 4.4e3 from (0:inf);
+
     // wake lag from en (s), designed bias-node settling of 1.2 us to 2 %
     parameter real tau_wake = 300e-9 from (0:inf);
 
@@ -85,8 +91,8 @@ module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
     // under the logic swing
     parameter real vwidth = 0.05 from (0:inf);
 
-    real vlogic, vsupply, vhold, voffset;
-    real u_en, u_cath, u_anod;
+    real vlogic, vsupply, voffset;
+    real u_en, u_cath, u_anod, u_short;
     real b0, b1, b2, b3, b4, t0, t1, t2, t3;
     real isum, ifull, ratio, trim_ratio;
     real t_00, t_01, t_10, t_11, t_0, t_1;
@@ -95,13 +101,13 @@ module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
     analog begin
         vlogic  = V(vccd, vss);
         vsupply = V(vdd, vss);
-        vhold   = 0.5 * vsupply;
-        voffset = V(out, vss) - vhold;
+        voffset = V(out, vret);
 
         // inputs
-        u_en   = `level(V(en, vss),   vlogic, vwidth);
-        u_cath = `level(V(cath, vss), vlogic, vwidth);
-        u_anod = `level(V(anod, vss), vlogic, vwidth);
+        u_en    = `level(V(en, vss),    vlogic, vwidth);
+        u_cath  = `level(V(cath, vss),  vlogic, vwidth);
+        u_anod  = `level(V(anod, vss),  vlogic, vwidth);
+        u_short = `level(V(short, vss), vlogic, vwidth);
         b0 = `level(V(code0, vss), vlogic, vwidth);
         b1 = `level(V(code1, vss), vlogic, vwidth);
         b2 = `level(V(code2, vss), vlogic, vwidth);
@@ -158,5 +164,8 @@ module opastim_channel(out, en, cath, anod, code0, code1, code2, code3, code4,
 
         I(out, vss) <+ V(en_state) * V(cath_state) * i_cath;
         I(vdd, out) <+ V(en_state) * V(anod_state) * i_anod;
+
+        // shorting path, whether awake or asleep
+        I(out, vret) <+ u_short * V(out, vret) / r_short;
     end
 endmodule

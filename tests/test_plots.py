@@ -174,6 +174,40 @@ class CodeCurrents(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Record of pulses
+# ---------------------------------------------------------------------------
+
+class Record(unittest.TestCase):
+
+    def test_known(self):
+        data = rundata.read_record(case("plots_record.txt"))
+        self.assertEqual(data["pulse"], [1.0, 2.0, 3.0, 4.0])
+        self.assertEqual(data["end_s"][1], 0.00356493333)
+        self.assertEqual(data["shorted_mv"][2], -2.8110534)
+        self.assertEqual(data["open_mv"][3], -11.164642)
+
+    def test_garbled(self):
+        with self.assertRaisesRegex(RunError, "line 3: '-5.60q98854' is not a number"):
+            rundata.read_record(case("plots_record_garbled.txt"))
+
+    def test_gap(self):
+        with self.assertRaisesRegex(RunError, "pulses must run from 1 on"):
+            rundata.read_record(case("plots_record_gap.txt"))
+
+    def test_same_end(self):
+        with self.assertRaisesRegex(RunError, "pulse 3 does not end after pulse 2"):
+            rundata.read_record(case("plots_record_same_end.txt"))
+
+    def test_columns(self):
+        with self.assertRaisesRegex(RunError, "columns are pulse end_s open_mv shorted_mv"):
+            rundata.read_record(case("plots_record_columns.txt"))
+
+    def test_missing(self):
+        with self.assertRaisesRegex(RunError, "no such file"):
+            rundata.read_record(case("plots_record_absent.txt"))
+
+
+# ---------------------------------------------------------------------------
 # Run folders
 # ---------------------------------------------------------------------------
 
@@ -302,6 +336,12 @@ class BenchNames(unittest.TestCase):
         match = re.search(r"^wrdata channel_pulses\.txt (.+)$", deck_text("channel.sp"), re.M)
         self.assertIsNotNone(match)
         self.assertEqual(["time"] + match.group(1).split(), WAVE_COLUMNS)
+
+    def test_record_bench_writes_columns(self):
+        with open(os.path.join(ROOT, "benches", "record.tcl")) as handle:
+            match = re.search(r'^puts \$channel \[format "[^"]*" (.+)\]$', handle.read(), re.M)
+        self.assertIsNotNone(match)
+        self.assertEqual(match.group(1).split(), rundata.RECORD_COLUMNS)
 
     def test_trim_map(self):
         self.assertAlmostEqual(rundata.trim_map(8), 1.0, places=12)

@@ -226,6 +226,31 @@ def dnl(currents):
 
 
 # ---------------------------------------------------------------------------
+# Record of pulses
+# ---------------------------------------------------------------------------
+# The record bench writes a header `pulse end_s shorted_mv open_mv` and one
+# row for every pulse from 1 on: the end of its second phase and the
+# electrode's voltage there, with and without shorting.
+
+RECORD_COLUMNS = ["pulse", "end_s", "shorted_mv", "open_mv"]
+
+
+def record(text, what="record"):
+    data = table(text, RECORD_COLUMNS, what)
+    if data["pulse"] != [float(pulse) for pulse in range(1, len(data["pulse"]) + 1)]:
+        raise RunError(f"{what}: pulses must run from 1 on, once each")
+    ends = data["end_s"]
+    for index in range(1, len(ends)):
+        if ends[index] <= ends[index - 1]:
+            raise RunError(f"{what}: pulse {index + 1} does not end after pulse {index}")
+    return data
+
+
+def read_record(path):
+    return record(read_text(path), path)
+
+
+# ---------------------------------------------------------------------------
 # Bench figure names
 # ---------------------------------------------------------------------------
 
