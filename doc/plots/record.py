@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 # Generated figure: doc/opastim_record.png is written by this script from
 # the record bench at typical, slow and fast (`make plot-runs`, then
-# `make plots`).
+# `make plots`). The committed PNG comes from `signoff sim
+# signoff/opastim.toml record` at the three corners at commit fb61fd1, on
+# the extracted opastim_core with the other blocks as schematics.
 
 import rundata
 from figure import COLOURS, CORNERS, footnote, main, new_figure

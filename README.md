@@ -149,7 +149,7 @@ and prints the trim code:
 |---|---|
 | `circuits/` | one subcircuit a file (the core's DAC, mirror and switches have files of their own) |
 | `rtl/` | `opastim_seq.sv`, the phase sequencer |
-| `benches/` | ngspice decks, the command benches (trim, model DNL and agreement, logic, reset, flow) and their scripts, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches |
+| `benches/` | ngspice decks, the command benches (trim, the model's DNL, agreement and record of pulses, logic, reset, flow) and their scripts, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches |
 | `flow/` | the sequencer's OpenROAD configuration, constraints, repair after the clock tree and flow script |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
