@@ -92,13 +92,13 @@ celec_anod electrode_anod vret 25n
 .control
 run
 let half = v(vret)[0]
-let vdd_level = 2 * v(vret)[0]
 
 * A switch half is open once its gate is a threshold past the nearest of
-* its terminals, which stay within vret +-0.9 V: true gates under 1 V and
-* complements over vdd less 1 V leave some margin.
-let low = 1
-let high = vdd_level - 1
+* its terminals, which stay within vret +-0.9 V. With 0.5 V taken as the
+* lowest threshold, true gates under vret - 0.4 V and complements over
+* vret + 0.4 V are open.
+let low = v(vret)[0] - 0.4
+let high = v(vret)[0] + 0.4
 
 * loss: vccd under 1 V
 meas tran loss_wake when v(vccd_wake)=1 fall=1

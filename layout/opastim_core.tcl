@@ -299,6 +299,9 @@ set port_nets {
 # weak switches, so their trunks and tracks keep an empty place each side.
 set isolated_nets {xn xp out}
 
+# Inner nets that the benches probe or set, labelled but not ports
+set probed_nets {xn xp}
+
 # trunk positions; the supplies are wide
 set x 0.0
 foreach net $bus_nets {
@@ -944,6 +947,8 @@ foreach net $bus_nets {
     if {$net in $port_nets} {
         label $net c metal2
         port make
+    } elseif {$net in $probed_nets} {
+        label $net c metal2
     }
 }
 
