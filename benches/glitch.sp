@@ -27,10 +27,18 @@ rd1 vccd duration1 1.5k
 rd2 vccd duration2 1.5k
 rd3 vccd duration3 1.5k
 rd4 vccd duration4 1.5k
+rg0 0    gap0 1.5k
+rg1 0    gap1 1.5k
+rg2 0    gap2 1.5k
+rg3 0    gap3 1.5k
+rg4 0    gap4 1.5k
+rf  0    anodic_first 1.5k
+rs  0    short_en 1.5k
 
 xsequencer clk rst_n start amplitude0 amplitude1 amplitude2 amplitude3 amplitude4
 + duration0 duration1 duration2 duration3 duration4
-+ en cath anod code0 code1 code2 code3 code4 busy vccd 0 opastim_sequencer
++ gap0 gap1 gap2 gap3 gap4 anodic_first short_en
++ en cath anod code0 code1 code2 code3 code4 busy short vccd 0 opastim_sequencer
 
 * bias and stage, trim code 8
 xbias iref vdd 0 opastim_bias
@@ -38,7 +46,7 @@ rt0 0   trim0 10k
 rt1 0   trim1 10k
 rt2 0   trim2 10k
 rt3 vdd trim3 10k
-xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
+xstage out vret iref en cath anod short code0 code1 code2 code3 code4
 + trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
 
 * electrode to the return node

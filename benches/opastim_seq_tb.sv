@@ -9,29 +9,38 @@ module opastim_seq_tb;
     localparam real PERIOD       = 3200.0;
     localparam int  MAX_CYCLES   = 20000;
     localparam int  LISTED       = 100;
+    localparam int  LONGEST      = 120;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       start;
     logic [4:0] amplitude;
     logic [4:0] duration;
+    logic [4:0] gap;
+    logic       anodic_first;
+    logic       short_en;
     logic       en;
     logic       cath;
     logic       anod;
     logic [4:0] code;
     logic       busy;
+    logic       short;
 
     opastim_seq dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .amplitude (amplitude),
-        .duration  (duration),
-        .en        (en),
-        .cath      (cath),
-        .anod      (anod),
-        .code      (code),
-        .busy      (busy)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .start        (start),
+        .amplitude    (amplitude),
+        .duration     (duration),
+        .gap          (gap),
+        .anodic_first (anodic_first),
+        .short_en     (short_en),
+        .en           (en),
+        .cath         (cath),
+        .anod         (anod),
+        .code         (code),
+        .busy         (busy),
+        .short        (short)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -40,43 +49,68 @@ module opastim_seq_tb;
     // Reference model
     // -----------------------------------------------------------------------
     // The architecture's state table, stepped on the rising edge with the
-    // inputs as they stand there. The cycle count starts at 1 in each phase.
+    // inputs as they stand there. The cycle count starts at 1 in each phase
+    // and in the gap. The first edge after a reset is released goes to
+    // Short, unless it takes a start, when short_en is high at that edge.
 
-    typedef enum {SLEEP, WAKE, CATHODIC, ANODIC} state_type;
+    typedef enum {SLEEP, WAKE, FIRST, GAP, SECOND, SHORT} state_type;
 
     state_type  state = SLEEP;
+    bit         released;
     int         phase_cycle;
     logic [4:0] held_amplitude;
     logic [4:0] held_duration;
+    logic [4:0] held_gap;
+    logic       held_anodic_first;
+    logic       held_short_en;
 
     always @(posedge clk or negedge rst_n) begin
         if (rst_n !== 1'b1) begin
-            state = SLEEP;
+            state    = SLEEP;
+            released = 1'b1;
         end else begin
             case (state)
-                SLEEP:
+                SLEEP, SHORT:
                     if (start && duration != 5'd0) begin
-                        state          = WAKE;
-                        held_amplitude = amplitude;
-                        held_duration  = duration;
+                        state             = WAKE;
+                        held_amplitude    = amplitude;
+                        held_duration     = duration;
+                        held_gap          = gap;
+                        held_anodic_first = anodic_first;
+                        held_short_en     = short_en;
+                    end else if (released && short_en) begin
+                        state = SHORT;
                     end
                 WAKE: begin
-                    state       = CATHODIC;
+                    state       = FIRST;
                     phase_cycle = 1;
                 end
-                CATHODIC:
+                FIRST:
                     if (phase_cycle == held_duration) begin
-                        state       = ANODIC;
+                        if (held_gap == 5'd0)
+                            state = SECOND;
+                        else
+                            state = GAP;
                         phase_cycle = 1;
                     end else begin
                         phase_cycle++;
                     end
-                ANODIC:
-                    if (phase_cycle == held_duration)
+                GAP:
+                    if (phase_cycle == held_gap) begin
+                        state       = SECOND;
+                        phase_cycle = 1;
+                    end else begin
+                        phase_cycle++;
+                    end
+                SECOND:
+                    if (phase_cycle == held_duration && held_short_en)
+                        state = SHORT;
+                    else if (phase_cycle == held_duration)
                         state = SLEEP;
                     else
                         phase_cycle++;
             endcase
+            released = 1'b0;
         end
     end
 
@@ -89,12 +123,20 @@ module opastim_seq_tb;
     int    cycles   = 0;
     string scenario = "power-on reset";
 
+    function automatic string phase_name(logic anodic);
+        return anodic ? "anodic" : "cathodic";
+    endfunction
+
     function automatic string state_name();
         case (state)
-            SLEEP:    return "sleep";
-            WAKE:     return "wake";
-            CATHODIC: return $sformatf("cathodic %0d/%0d", phase_cycle, held_duration);
-            ANODIC:   return $sformatf("anodic %0d/%0d", phase_cycle, held_duration);
+            SLEEP:  return "sleep";
+            WAKE:   return "wake";
+            FIRST:  return $sformatf("%s %0d/%0d", phase_name(held_anodic_first),
+                                     phase_cycle, held_duration);
+            GAP:    return $sformatf("gap %0d/%0d", phase_cycle, held_gap);
+            SECOND: return $sformatf("%s %0d/%0d", phase_name(!held_anodic_first),
+                                     phase_cycle, held_duration);
+            default: return "short";
         endcase
     endfunction
 
@@ -117,13 +159,19 @@ module opastim_seq_tb;
         return text;
     endfunction
 
-    // busy is taken to mean every state but Sleep
+    // busy is taken to mean every state but Sleep and Short
     task automatic check_outputs();
-        compare("en",   1, {4'd0, en},   {4'd0, state != SLEEP});
-        compare("cath", 1, {4'd0, cath}, {4'd0, state == CATHODIC});
-        compare("anod", 1, {4'd0, anod}, {4'd0, state == ANODIC});
-        compare("code", 5, code,         state == SLEEP ? 5'd0 : held_amplitude);
-        compare("busy", 1, {4'd0, busy}, {4'd0, state != SLEEP});
+        logic awake    = state != SLEEP && state != SHORT;
+        logic cathodic = state == FIRST && !held_anodic_first
+                         || state == SECOND && held_anodic_first;
+        logic anodic   = state == FIRST && held_anodic_first
+                         || state == SECOND && !held_anodic_first;
+        compare("en",    1, {4'd0, en},    {4'd0, awake});
+        compare("cath",  1, {4'd0, cath},  {4'd0, cathodic});
+        compare("anod",  1, {4'd0, anod},  {4'd0, anodic});
+        compare("code",  5, code,          awake ? held_amplitude : 5'd0);
+        compare("busy",  1, {4'd0, busy},  {4'd0, awake});
+        compare("short", 1, {4'd0, short}, {4'd0, state == SHORT});
     endtask
 
     // The outputs are checked a quarter period after each rising edge and
@@ -169,8 +217,11 @@ module opastim_seq_tb;
     // Inputs other than start wander, so a latched value that follows them
     // shows up in code or in the phase lengths.
     task automatic wander();
-        amplitude = other_than(amplitude);
-        duration  = other_than(duration);
+        amplitude    = other_than(amplitude);
+        duration     = other_than(duration);
+        gap          = other_than(gap);
+        anodic_first = ~anodic_first;
+        short_en     = ~short_en;
     endtask
 
     task automatic idle(int count);
@@ -181,29 +232,55 @@ module opastim_seq_tb;
         end
     endtask
 
-    task automatic request(logic [4:0] pulse_amplitude, logic [4:0] pulse_duration);
-        start     = 1'b1;
-        amplitude = pulse_amplitude;
-        duration  = pulse_duration;
+    task automatic request_mode(logic [4:0] pulse_amplitude, logic [4:0] pulse_duration,
+                                logic [4:0] pulse_gap, logic pulse_anodic_first,
+                                logic pulse_short_en);
+        start        = 1'b1;
+        amplitude    = pulse_amplitude;
+        duration     = pulse_duration;
+        gap          = pulse_gap;
+        anodic_first = pulse_anodic_first;
+        short_en     = pulse_short_en;
         next_cycle();
     endtask
 
+    task automatic request(logic [4:0] pulse_amplitude, logic [4:0] pulse_duration);
+        request_mode(pulse_amplitude, pulse_duration, 5'd0, 1'b0, 1'b0);
+    endtask
+
+    function automatic bit reached(state_type wanted, int wanted_cycle);
+        if (state != wanted)
+            return 0;
+        if (wanted == FIRST || wanted == GAP || wanted == SECOND)
+            return phase_cycle == wanted_cycle;
+        return 1;
+    endfunction
+
     task automatic wait_for(state_type wanted, int wanted_cycle);
         int count = 0;
-        while (!(state == wanted && (wanted == SLEEP || wanted == WAKE
-                                     || phase_cycle == wanted_cycle))) begin
+        while (!reached(wanted, wanted_cycle)) begin
             start = 1'b0;
             wander();
             next_cycle();
-            if (++count > 80) begin
+            if (++count > LONGEST) begin
                 $display("FATAL %s: the model never reached the state asked for", scenario);
                 $fatal(1);
             end
         end
     endtask
 
+    // A pulse ends in Sleep or in Short
     task automatic finish_pulse();
-        wait_for(SLEEP, 0);
+        int count = 0;
+        while (state != SLEEP && state != SHORT) begin
+            start = 1'b0;
+            wander();
+            next_cycle();
+            if (++count > LONGEST) begin
+                $display("FATAL %s: the model never finished the pulse", scenario);
+                $fatal(1);
+            end
+        end
         idle(2);
     endtask
 
@@ -235,26 +312,66 @@ module opastim_seq_tb;
     task automatic go_to(int place);
         case (place)
             0:       wait_for(WAKE, 0);
-            1:       wait_for(CATHODIC, 1);
-            2:       wait_for(CATHODIC, 2);
-            3:       wait_for(CATHODIC, 3);
-            4:       wait_for(ANODIC, 1);
-            5:       wait_for(ANODIC, 2);
-            default: wait_for(ANODIC, 3);
+            1:       wait_for(FIRST, 1);
+            2:       wait_for(FIRST, 2);
+            3:       wait_for(FIRST, 3);
+            4:       wait_for(SECOND, 1);
+            5:       wait_for(SECOND, 2);
+            default: wait_for(SECOND, 3);
         endcase
     endtask
 
-    localparam logic [19:0] CORNER_VALUES = {5'd31, 5'd16, 5'd2, 5'd1};
+    // Places in a pulse of three-cycle phases and gap that ends in Short
+    localparam int MODE_PLACES = 11;
+
+    function automatic string mode_place_name(int place);
+        case (place)
+            0:       return "wake";
+            1:       return "first cycle of the first phase";
+            2:       return "middle cycle of the first phase";
+            3:       return "last cycle of the first phase";
+            4:       return "first gap cycle";
+            5:       return "middle gap cycle";
+            6:       return "last gap cycle";
+            7:       return "first cycle of the second phase";
+            8:       return "middle cycle of the second phase";
+            9:       return "last cycle of the second phase";
+            default: return "short";
+        endcase
+    endfunction
+
+    task automatic mode_go_to(int place);
+        case (place)
+            0:       wait_for(WAKE, 0);
+            1, 2, 3: wait_for(FIRST, place);
+            4, 5, 6: wait_for(GAP, place - 3);
+            7, 8, 9: wait_for(SECOND, place - 6);
+            default: wait_for(SHORT, 0);
+        endcase
+    endtask
+
+    function automatic string order_name(logic order);
+        return order ? "anodic first" : "cathodic first";
+    endfunction
+
+    localparam logic [19:0] CORNER_VALUES   = {5'd31, 5'd16, 5'd2, 5'd1};
+    localparam logic [14:0] GAP_VALUES      = {5'd31, 5'd1, 5'd0};
+    localparam logic [14:0] DURATION_VALUES = {5'd31, 5'd2, 5'd1};
 
     initial begin
-        rst_n     = 1'b1;
-        start     = 1'b0;
-        amplitude = 5'd0;
-        duration  = 5'd0;
+        rst_n        = 1'b1;
+        start        = 1'b0;
+        amplitude    = 5'd0;
+        duration     = 5'd0;
+        gap          = 5'd0;
+        anodic_first = 1'b0;
+        short_en     = 1'b0;
         assert_reset();
         idle(3);
-        rst_n = 1'b1;
-        idle(2);
+        rst_n    = 1'b1;
+        short_en = 1'b0;
+        next_cycle();
+        idle(1);
 
         // Amplitude and duration corners
         for (int i = 0; i < 4; i++)
@@ -289,9 +406,11 @@ module opastim_seq_tb;
         idle(1);
         assert_reset();
         repeat (2) request(5'd5, 5'd2);
-        rst_n = 1'b1;
-        start = 1'b0;
-        idle(2);
+        rst_n    = 1'b1;
+        start    = 1'b0;
+        short_en = 1'b0;
+        next_cycle();
+        idle(1);
         for (int place = 0; place < PLACES; place++) begin
             scenario = $sformatf("reset in the %s", place_name(place));
             request(5'd27, 5'd3);
@@ -323,9 +442,102 @@ module opastim_seq_tb;
         request(5'd31, 5'd31);
         finish_pulse();
 
+        // Gaps and orders
+        for (int order = 0; order < 2; order++)
+            for (int i = 0; i < 3; i++)
+                for (int j = 0; j < 3; j++) begin
+                    scenario = $sformatf("%s, gap %0d, duration %0d", order_name(order[0]),
+                                         GAP_VALUES[5*i +: 5], DURATION_VALUES[5*j +: 5]);
+                    request_mode(5'(21 + i + 3 * j), DURATION_VALUES[5*j +: 5],
+                                 GAP_VALUES[5*i +: 5], order[0], 1'b0);
+                    finish_pulse();
+                end
+        scenario = "anodic first, gap 31, duration 31";
+        request_mode(5'd31, 5'd31, 5'd31, 1'b1, 1'b0);
+        finish_pulse();
+
+        // Short
+        scenario = "pulse that ends in short, then idle";
+        request_mode(5'd12, 5'd2, 5'd1, 1'b0, 1'b1);
+        finish_pulse();
+        idle(3);
+        scenario = "start with duration 0 in short";
+        repeat (2) request_mode(5'd9, 5'd0, 5'd0, 1'b0, 1'b0);
+        scenario = "start in short, short_en low";
+        request_mode(5'd14, 5'd2, 5'd0, 1'b1, 1'b0);
+        finish_pulse();
+        scenario = "start in sleep, short_en high, gap 31";
+        request_mode(5'd15, 5'd1, 5'd31, 1'b1, 1'b1);
+        finish_pulse();
+        scenario = "start in short, short_en high";
+        request_mode(5'd16, 5'd3, 5'd2, 1'b0, 1'b1);
+        finish_pulse();
+        scenario = "start in the first short cycle";
+        request_mode(5'd17, 5'd1, 5'd0, 1'b0, 1'b1);
+        wait_for(SHORT, 0);
+        request_mode(5'd18, 5'd1, 5'd0, 1'b1, 1'b1);
+        finish_pulse();
+        scenario = "start held over three pulses that end in short";
+        repeat (3) begin
+            request_mode(5'd19, 5'd2, 5'd1, 1'b1, 1'b1);
+            while (state != SHORT)
+                request_mode(other_than(5'd0), 5'd2, 5'd1, 1'b1, 1'b1);
+        end
+        start = 1'b0;
+        idle(2);
+
+        // Start while busy, every mode state
+        for (int order = 0; order < 2; order++)
+            for (int place = 0; place < MODE_PLACES; place++) begin
+                scenario = $sformatf("start in the %s, %s",
+                                     mode_place_name(place), order_name(order[0]));
+                request_mode(5'd9, 5'd3, 5'd3, order[0], 1'b1);
+                mode_go_to(place);
+                request_mode(5'd22, 5'd2, 5'd1, !order[0], 1'b0);
+                finish_pulse();
+            end
+
+        // Reset in every mode state
+        // After each reset the release is tried three ways: short_en high
+        // with no start (Short), short_en low (Sleep), and a start.
+        for (int order = 0; order < 2; order++)
+            for (int place = 0; place < MODE_PLACES; place++)
+                for (int way = 0; way < 3; way++) begin
+                    scenario = $sformatf("reset in the %s, %s",
+                                         mode_place_name(place), order_name(order[0]));
+                    request_mode(5'd27, 5'd3, 5'd3, order[0], 1'b1);
+                    mode_go_to(place);
+                    start = 1'b0;
+                    assert_reset();
+                    repeat (2) request_mode(5'd11, 5'd2, 5'd1, 1'b0, 1'b1);
+                    rst_n = 1'b1;
+                    case (way)
+                        0: begin
+                            scenario = {scenario, ", released with short_en high"};
+                            start    = 1'b0;
+                            short_en = 1'b1;
+                            next_cycle();
+                            idle(2);
+                            request_mode(5'd6, 5'd2, 5'd0, 1'b0, 1'b0);
+                        end
+                        1: begin
+                            scenario = {scenario, ", released with short_en low"};
+                            start    = 1'b0;
+                            short_en = 1'b0;
+                            next_cycle();
+                            idle(2);
+                        end
+                        default: begin
+                            scenario = {scenario, ", released with start"};
+                            request_mode(5'd6, 5'd2, 5'd1, 1'b1, 1'b1);
+                        end
+                    endcase
+                    finish_pulse();
+                end
+
         // Random stimulus
         scenario = "random stimulus";
-        repeat (1500) begin
+        repeat (3000) begin
             start = random_word() % 4 == 0;
             amplitude = 5'(random_word());
             case (random_word() % 4)
@@ -334,6 +546,13 @@ module opastim_seq_tb;
                 2:       duration = 5'(1 + random_word() % 4);
                 default: duration = 5'(random_word());
             endcase
+            case (random_word() % 8)
+                0, 1, 2, 3: gap = 5'd0;
+                7:          gap = 5'(random_word());
+                default:    gap = 5'(1 + random_word() % 4);
+            endcase
+            anodic_first = random_word() % 2;
+            short_en     = random_word() % 2;
             if (random_word() % 150 == 0) begin
                 #(100.0 + (random_word() % 600) * 1.0) rst_n = 1'b0;
                 @(negedge clk) rst_n = 1'b1;

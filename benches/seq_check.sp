@@ -34,11 +34,19 @@ rduration1  high duration1  2k
 rduration2  0    duration2  2k
 rduration3  0    duration3  2k
 rduration4  0    duration4  2k
+rgap0       0    gap0       1.5k
+rgap1       0    gap1       1.5k
+rgap2       0    gap2       1.5k
+rgap3       0    gap3       1.5k
+rgap4       0    gap4       1.5k
+ranodic     0    anodic_first 1.5k
+rshort_en   0    short_en   1.5k
 
 xsequencer clk rst_n start
 + amplitude0 amplitude1 amplitude2 amplitude3 amplitude4
 + duration0 duration1 duration2 duration3 duration4
-+ en cath anod code0 code1 code2 code3 code4 busy vccd 0 opastim_sequencer
++ gap0 gap1 gap2 gap3 gap4 anodic_first short_en
++ en cath anod code0 code1 code2 code3 code4 busy short vccd 0 opastim_sequencer
 
 * Loads, about one level-shifter input each
 cen    en    0 20f

@@ -1,0 +1,113 @@
+opastim anodic-first edge-glitch bench
+* ---------------------------------------------------------------------------
+* glitch_anodic.sp               edge current at code 1, anodic first, gap 31
+* ---------------------------------------------------------------------------
+.include ../circuits/opastim_stage.sp
+.include sequencer.inc
+.param vdd=3.3 vccd=1.8
+
+* supplies
+vdd  vdd  0 pwl 0 0 1u {vdd}
+vccd vccd 0 pwl 0 0 1u {vccd}
+
+* clock 312.5 kHz and controls, through a cell's drive; amplitude 1, 31
+* cycles, anodic first with a gap of 31 cycles
+vclk   clk_s   0 pulse 0 {vccd} 1.6u 1n 1n 1.599u 3.2u
+vrst   rst_s   0 pwl 0 0 4u 0 4.001u {vccd}
+vstart start_s 0 pwl 0 0 8.1u 0 8.101u {vccd} 11.3u {vccd} 11.301u 0
+rclk   clk_s   clk   1.5k
+rrst   rst_s   rst_n 1.5k
+rstart start_s start 1.5k
+ra0 vccd amplitude0 1.5k
+ra1 0    amplitude1 1.5k
+ra2 0    amplitude2 1.5k
+ra3 0    amplitude3 1.5k
+ra4 0    amplitude4 1.5k
+rd0 vccd duration0 1.5k
+rd1 vccd duration1 1.5k
+rd2 vccd duration2 1.5k
+rd3 vccd duration3 1.5k
+rd4 vccd duration4 1.5k
+rg0 vccd gap0 1.5k
+rg1 vccd gap1 1.5k
+rg2 vccd gap2 1.5k
+rg3 vccd gap3 1.5k
+rg4 vccd gap4 1.5k
+rf  vccd anodic_first 1.5k
+rs  0    short_en 1.5k
+
+xsequencer clk rst_n start amplitude0 amplitude1 amplitude2 amplitude3 amplitude4
++ duration0 duration1 duration2 duration3 duration4
++ gap0 gap1 gap2 gap3 gap4 anodic_first short_en
++ en cath anod code0 code1 code2 code3 code4 busy short vccd 0 opastim_sequencer
+
+* bias and stage, trim code 8
+xbias iref vdd 0 opastim_bias
+rt0 0   trim0 10k
+rt1 0   trim1 10k
+rt2 0   trim2 10k
+rt3 vdd trim3 10k
+xstage out vret iref en cath anod short code0 code1 code2 code3 code4
++ trim0 trim1 trim2 trim3 vdd vccd 0 opastim_stage
+
+* electrode to the return node
+vret  vret 0 pwl 0 0 1u {vdd/2}
+vprobe out probe 0
+relec probe electrode 4k
+celec electrode vret 25n
+
+.csparam half = {vccd / 2}
+
+* The pulse ends with en at 312 us. Steps as in the cathodic-first bench.
+.tran 5n 315.2u 0 250n
+.save i(vprobe) v(en) v(cath) v(anod)
+
+.control
+run
+
+* edges at the sequencer's outputs
+meas tran en_on_s    when v(en)=$&half rise=1
+meas tran anod_on_s  when v(anod)=$&half rise=1
+meas tran anod_off_s when v(anod)=$&half fall=1
+meas tran cath_on_s  when v(cath)=$&half rise=1
+meas tran cath_off_s when v(cath)=$&half fall=1
+meas tran en_off_s   when v(en)=$&half fall=1
+
+* largest magnitude within 1 us of each edge
+let iabs = abs(i(vprobe)) * 1e6
+let from_en_on    = en_on_s - 1e-6
+let to_en_on      = en_on_s + 1e-6
+let from_anod_on  = anod_on_s - 1e-6
+let to_anod_on    = anod_on_s + 1e-6
+let from_anod_off = anod_off_s - 1e-6
+let to_anod_off   = anod_off_s + 1e-6
+let from_cath_on  = cath_on_s - 1e-6
+let to_cath_on    = cath_on_s + 1e-6
+let from_cath_off = cath_off_s - 1e-6
+let to_cath_off   = cath_off_s + 1e-6
+let from_en_off   = en_off_s - 1e-6
+let to_en_off     = en_off_s + 1e-6
+meas tran en_on_ua    max iabs from=$&from_en_on    to=$&to_en_on
+meas tran anod_on_ua  max iabs from=$&from_anod_on  to=$&to_anod_on
+meas tran anod_off_ua max iabs from=$&from_anod_off to=$&to_anod_off
+meas tran cath_on_ua  max iabs from=$&from_cath_on  to=$&to_cath_on
+meas tran cath_off_ua max iabs from=$&from_cath_off to=$&to_cath_off
+meas tran en_off_ua   max iabs from=$&from_en_off   to=$&to_en_off
+
+let peaks = vector(6)
+let peaks[0] = en_on_ua
+let peaks[1] = anod_on_ua
+let peaks[2] = anod_off_ua
+let peaks[3] = cath_on_ua
+let peaks[4] = cath_off_ua
+let peaks[5] = en_off_ua
+let glitch_ua = vecmax(peaks)
+
+* net charge of the pulse, share of its cathodic charge
+let icath = (i(vprobe) - abs(i(vprobe))) / 2
+meas tran qcath integ icath from=0 to=315.2u
+meas tran qnet  integ i(vprobe) from=0 to=315.2u
+let amplitude1_pct = 100 * abs(qnet) / abs(qcath)
+print glitch_ua amplitude1_pct
+.endc
+.end
