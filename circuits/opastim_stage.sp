@@ -39,4 +39,27 @@ xcore out vbn vcn vpc en_q b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
 + trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
 + aweak aweakb amain amainb arel arelb vret shortg shortgb vdd vss opastim_core
 
+* estimated wire loads
+* Until the stage is drawn, each net between blocks carries metal 1 and 2
+* at about 0.1 fF/um: 50 um from a shifter or the detector to the driver,
+* 100 um from the cascode bias to the core and the driver, and 200 um for
+* iref from the shared bias. The core's extraction holds its own trunks
+* from its ports.
+cwire_en    en_q    vss 5f
+cwire_cath  cath_q  vss 5f
+cwire_anod  anod_q  vss 5f
+cwire_short short_q vss 5f
+cwire_c0    code0_h vss 5f
+cwire_c1    code1_h vss 5f
+cwire_c2    code2_h vss 5f
+cwire_c3    code3_h vss 5f
+cwire_c4    code4_h vss 5f
+cwire_vbn   vbn     vss 10f
+cwire_vcn   vcn     vss 10f
+cwire_vpc   vpc     vss 10f
+cwire_ready ready   vss 10f
+cwire_awake awake   vss 10f
+cwire_awakb awakeb  vss 10f
+cwire_iref  iref    vss 20f
+
 .ends opastim_stage

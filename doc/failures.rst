@@ -324,3 +324,55 @@ from the balance bench into the edge-glitch bench, whose phases now take
 shortened. The charge figures moved by at most 0.02 % of the phase
 charge, and the wake figures by under 0.2 %.
 ``.ci/run`` then took 1140 s (commit 383eb8a).
+
+25. Edge repairs that moved the DAC and the trim map
+=====================================================
+
+A first attempt at the review's edge findings (steering at the ``en``
+edges, node X after a long sleep, edge overshoot) changed the core and the
+driver together: the mirror's output steering was filtered from ``arel``,
+the DAC's dump path got its own cascodes, the DAC's steering moved under
+the cascodes and a weak clamp was added. Its ``.ci/run`` on a clean clone
+failed after 2341 s (commit c2708cf, not kept): at fast the model's block
+run read a negative anodic current at code 1, so ``dnl`` could not be
+computed, and at slow ``trim_map`` rose to 0.164 % against its 0.15 %
+limit.
+
+Fix: none yet. The attempt was dropped whole and its commits were not
+kept, and the edge rows (``edge_overshoot``, the long-sleep glitch and the
+equalisation delays that they need) stand in ``signoff/pending``. The
+shorting path and the modes were then built on the unchanged core.
+
+26. Supply-loss detector held by its keeper
+===========================================
+
+The first ``opastim_vccdsense`` had a keeper of W=0.42 L=4 and a sense
+device of W=0.42 L=4. With ``vccd`` present the keeper, whose gate sits at
+0 V, held ``raw`` high against the sense device, so ``lost`` never fell,
+and the block drew 4.5 uA at typical (trip simulation of the block alone,
+``vccd`` ramped up and down in 40 us).
+
+Fix: the keeper is W=0.42 L=20 and the sense device W=0.42 L=2, against a
+W=0.42 L=1 load. The detector trips at 0.92 V (typical), 1.02 V (slow) and
+0.96 V (fast) with ``vccd`` falling and at 1.1 to 1.3 V rising, and draws
+under 6 nA with ``vccd`` present.
+
+27. Interlock judged at too low a gate voltage
+==============================================
+
+The first ``vccd_loss`` bench took a switch half as open once its gate was
+under 0.3 V (true gates) or within 0.3 V of ``vdd`` (complements). The
+driver's own sense trips earlier, so ``shorting_interlock`` read -12.3 ns
+at typical although the shorting path closed only after the driver had
+seen the cathodic path open (``signoff sim`` of ``vccd_loss``, typical,
+commit 09747ce). The same run first took over 3 minutes of CPU, because
+the loss came 20 us into a 40 us run of three stages.
+
+Fix: a half is taken as open once its gate is a threshold (at least 0.5 V)
+past the nearest of its terminals, which stay within ``vret`` +-0.9 V, so
+true gates under ``vret`` - 0.4 V and complements over ``vret`` + 0.4 V.
+The margin is then 4.2 to 5.3 ns at the three corners and the planted
+fault ``short_without_interlock`` reads -196 ns at slow (commit a2f1302).
+The loss now comes at 8 us of a 16 us run. Note that ngspice's ``max()``
+of two vectors returns a scalar, so the power-up bench takes its running
+maximum point by point.
