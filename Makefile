@@ -10,16 +10,18 @@ all: cosim layout
 include mk/cosim.mk
 include mk/layout.mk
 include mk/plots.mk
+include mk/datasheet.mk
 
 # whole channel at the typical corner
 proof: cosim layout
 	signoff sim signoff/opastim.toml channel --corner typical --out build/proof
 
 # Tcl tests of the trim procedure and bench measurements, Python tests of
-# the plots' run readers
+# the plots' run readers and the results tables
 unit:
 	tclsh tests/run.tcl
 	python3 tests/test_plots.py
+	python3 tests/test_results.py
 
 # sign-off of every configuration, whole
 signoff: cosim layout

@@ -14,25 +14,34 @@ sequencer.
 In the cathodic phase a 5-bit binary-weighted NMOS current-steering DAC
 sinks up to about 98 uA from the electrode. In the anodic phase a
 wide-swing cascode PMOS mirror sources the same current back. Each phase
-lasts 1 to 31 cycles of the 312.5 kHz clock (3.2 to 99.2 us). A 4-bit trim
-of the mirror ratio, set in production from one measurement at code 31,
-balances the two phase charges to within 1 %. Between pulses the channel
-sleeps and draws only leakage.
+lasts 1 to 31 cycles of the 312.5 kHz clock (3.2 to 99.2 us), either
+phase can come first, and an interphase gap of up to 31 cycles can be
+set between them. A 4-bit trim of the mirror ratio, set in production
+from one measurement at code 31, balances the two phase charges to within
+1 %. Between pulses the channel sleeps and draws only leakage, and it can
+short the electrode to ``vret`` until the next pulse.
 
 Each output switch has a weak path in parallel (a small transmission gate
 in series with a high-resistance poly resistor). The weak path closes
 first, so the switch's inner node settles to the electrode voltage before
 the main switch closes, and no charge-sharing step reaches the electrode.
+A detector in the ``vdd`` domain stops any phase and shorts the electrode
+when the logic supply is lost.
 
 The features are:
 
 - 5-bit amplitude, about 3.16 uA a step at typical (98 uA full scale)
-- 5-bit phase duration in clock cycles, cathodic first, then anodic
+- 5-bit phase duration and 5-bit interphase gap in clock cycles, either
+  phase first
+- shorting of the electrode to ``vret`` after a pulse, through about
+  4 kOhm
 - charge balance within 1 % after trim, at code 31 and 31 cycles
-- edge glitch under 12 uA at code 1, edge peak under 125 uA at code 31
-- wake from enable within 2 us, sleep current about 10 nA at 70 C
-- 4-bit production trim of the mirror ratio in steps of 0.75 %
-- output compliance of ``vret`` +-0.9 V within 0.2 % of the current
+- edge glitch at most 20 uA at code 1, edge peak at most 125 uA at code 31
+- wake from enable within 2 us, sleep current at most 100 nA at 70 C
+- 4-bit production trim of the mirror ratio in steps of 0.75 % at code 31
+- output compliance of ``vret`` +-0.9 V within 3 % of the current
+- phases stopped and the electrode shorted within 2 us of a loss of
+  ``vccd``
 
 2. Block diagram
 ================
@@ -47,23 +56,26 @@ and the signals between them.
           |                                               |
      +----+-----------+  iref 3 LSB   +-------------------+-------------------+
      | opastim_bias   |-------------->| opastim_stage                         |
-     | beta multiplier|               |  opastim_lshift  (x8, vccd -> vdd)    |   out
-     | and start-up   |               |  opastim_driver  (edge order, locks)  |---+
-     +----------------+               |  opastim_cbias   (cascode bias, sleep)|   |
-                                      |  opastim_core    (drawn: DAC, mirror, |  [4k]
-     +----------------+  en cath anod |                   trim, switches)     |   |
-     | opastim_seq    |-------------->|                                       | [25n]
-     | SystemVerilog  |  code[4:0]    +---------------------------------------+   |
-     +----------------+                     ^ trim[3:0] (vdd-level pins)        vret
-      clk start amplitude[4:0] duration[4:0]
+     | beta multiplier|               |  opastim_lshift  (x9, vccd -> vdd)    |   out
+     | and start-up   |               |  opastim_vccdsense (vccd loss)        |---+
+     +----------------+               |  opastim_driver  (edge order, locks)  |   |
+                                      |  opastim_cbias   (cascode bias, sleep)|  [4k]
+     +----------------+  en cath anod |  opastim_core    (drawn: DAC, mirror, |   |
+     | opastim_seq    |-------------->|                   trim, switches,     | [25n]
+     | SystemVerilog  |  short        |                   shorting path)      |   |
+     +----------------+  code[4:0]    +---------------------------------------+   |
+      clk start amplitude[4:0]              ^ trim[3:0] (vdd-level)    vret ------+
+      duration[4:0] gap[4:0]
+      anodic_first short_en
 
-``opastim_seq`` latches the amplitude and duration and steps through the
-pulse. ``opastim_lshift`` moves its outputs to the ``vdd`` domain and gives
-a low output while ``vccd`` is absent. ``opastim_driver`` orders the
-switch edges of both phases with interlocks. ``opastim_cbias`` takes
+``opastim_seq`` latches the pulse settings and steps through the pulse.
+``opastim_lshift`` moves its outputs to the ``vdd`` domain and gives a low
+output while ``vccd`` is absent. ``opastim_vccdsense`` watches ``vccd``
+from the ``vdd`` domain. ``opastim_driver`` orders the switch edges of both
+phases and of the shorting path with interlocks. ``opastim_cbias`` takes
 ``iref`` when awake, makes the cascode biases and clamps every bias node in
-sleep. ``opastim_core`` holds the DAC, the mirror with its trim and the
-switches, and is the drawn part of the macro.
+sleep. ``opastim_core`` holds the DAC, the mirror with its trim, the output
+switches and the shorting path, and is the drawn part of the macro.
 
 3. Pins
 =======
@@ -119,37 +131,82 @@ The table lists the channel's pins. Logic pins switch at half of ``vccd``.
      - input
      - ``vccd``
      - Cycles in each phase, latched on ``start``; zero is ignored
+   * - ``gap[4:0]``
+     - input
+     - ``vccd``
+     - Interphase gap in cycles, 0 to 31 (0 to 99.2 us), latched on
+       ``start``
+   * - ``anodic_first``
+     - input
+     - ``vccd``
+     - The anodic phase comes first, latched on ``start``
+   * - ``short_en``
+     - input
+     - ``vccd``
+     - Short the electrode to ``vret`` after the second phase, latched on
+       ``start``
    * - ``busy``
      - output
      - ``vccd``
      - High while a pulse runs, from the wake cycle to the end of the
-       anodic phase
+       second phase
    * - ``trim[3:0]``
      - input
      - ``vdd``
      - Mirror-ratio trim code, 8 nominal, held static
+   * - ``vret``
+     - input
+     - ``vdd/2``
+     - Electrode return, held at half the supply outside the macro, and the
+       far end of the shorting path
 
-The return node ``vret`` is not a pin of the macro; the electrode returns
-to it, and the bench holds it at ``vdd/2``.
+The sequencer drives the stage through the signals in the next table. They
+are ``vccd``-level outputs of flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 74
+
+   * - Signal
+     - Function
+   * - ``en``
+     - Wakes the stage: cascode biases on, ``iref`` taken
+   * - ``cath``
+     - Cathodic phase, the DAC sinks from ``out``
+   * - ``anod``
+     - Anodic phase, the mirror sources into ``out``
+   * - ``code[4:0]``
+     - DAC code, the latched amplitude
+   * - ``short``
+     - Closes the shorting path once both output paths are seen open
 
 4. Operation
 ============
 
-The sequencer latches ``amplitude`` and ``duration`` on ``start`` and then
-steps through four states. The table gives its outputs in each state.
+4.1 Pulse
+---------
+
+The sequencer latches ``amplitude``, ``duration``, ``gap``,
+``anodic_first`` and ``short_en`` on ``start`` and then steps through the
+states in the table. The first phase is cathodic unless ``anodic_first``
+is set, and the second phase is the other one. The Gap state is skipped
+when ``gap`` is 0, and the pulse ends in Short when ``short_en`` is set,
+in Sleep otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 10 10 10 20
+   :widths: 16 20 8 14 14 8 20
 
    * - State
      - Cycles
      - ``en``
      - ``cath``
      - ``anod``
+     - ``short``
      - ``code``
    * - Sleep
      - until ``start``
+     - 0
      - 0
      - 0
      - 0
@@ -159,35 +216,62 @@ steps through four states. The table gives its outputs in each state.
      - 1
      - 0
      - 0
-     - amplitude
-   * - Cathodic
-     - duration
-     - 1
-     - 1
      - 0
      - amplitude
-   * - Anodic
+   * - First phase
      - duration
      - 1
+     - 1 (cathodic first)
+     - 1 (anodic first)
+     - 0
+     - amplitude
+   * - Gap
+     - gap, none at 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - amplitude
+   * - Second phase
+     - duration
+     - 1
+     - 1 (anodic first)
+     - 1 (cathodic first)
+     - 0
+     - amplitude
+   * - Short
+     - until ``start``
+     - 0
+     - 0
      - 0
      - 1
-     - amplitude
+     - 0
 
-A ``start`` while busy, or with a duration of zero, is ignored. The code
-is held through both phases even when ``amplitude`` changes. Every output
-comes from a flip-flop, so none glitches into the analog switches. The
-timing diagram shows one pulse with a duration of 2.
+A ``start`` while ``busy`` is high, or with a duration of zero, is
+ignored. The settings are held through the pulse even when the inputs
+change. Every output comes from a flip-flop, so none glitches into the
+analog switches. In the Gap state both output paths are open and the DAC
+runs into the mirror, as it does in the wake cycle. In Short ``en`` is
+low, so the stage sleeps, and only the shorting path is closed. ``busy``
+falls when Short begins, so a new ``start`` is taken at once. Its wake
+cycle opens the shorting path first, and the stage's phases wait until
+the path is seen open.
+
+The timing diagram shows a cathodic-first pulse with a duration of 2, a
+gap of 2 and ``short_en`` set, followed by the next ``start``.
 
 ::
 
-    clk       _|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_
-    start     _|^^^|___________________________
-    en        _____|^^^^^^^^^^^^^^^^^^^^^|_____
-    cath      _________|^^^^^^^|_______________
-    anod      _________________|^^^^^^^|_______
-    code      =====X===== amplitude =====X=====
-    out (I)   ---------\_______/^^^^^^^\-------
-                   wake  cathodic anodic  sleep
+    clk       _|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_
+    start     _|^^^|_______________________________|^^^|_______
+    busy      _____|^^^^^^^^^^^^^^^^^^^^^^^^^^^|_______|^^^^^^^
+    en        _____|^^^^^^^^^^^^^^^^^^^^^^^^^^^|_______|^^^^^^^
+    cath      _________|^^^^^^^|_______________________________
+    anod      _________________________|^^^^^^^|_______________
+    short     _________________________________|^^^^^^^|_______
+    code      =====X======= amplitude =========X== 0 ==X=======
+    out (I)   ---------\_______/-------/^^^^^^^\---------------
+                  wake cathodic  gap    anodic   short  wake
 
 The wake cycle (3.2 us) covers the stage's wake-up, because the cascode
 biases and the mirror settle within 2 us of ``en``. The edges inside the
@@ -197,259 +281,93 @@ at its filtered steering lines, steering opens, the weak switch closes and
 then the main switch, and the DAC steers its units to the output. The
 anodic start runs the DAC into the mirror with the output cascode held off,
 closes the weak and then the main switch, and releases the cascode. A
-phase's switches close only once the other phase's switches are seen open.
+phase's switches close only once the other phase's switches and the
+shorting path are seen open.
+
+4.2 Shorting path
+-----------------
+
+The shorting path joins ``out`` to ``vret`` through a generic poly
+resistor of 1 x 80 um in series with a transmission gate of 30/0.5 in
+each half. The gate sits at the ``vret`` end, where both of its halves
+conduct whatever the output voltage. The resistor limits the onset
+current when shorting starts on an electrode that pulses without shorting
+have charged to the compliance edge, and it keeps the shorting time
+constant with the electrode near 8.5 kOhm x 25 nF, about 0.2 ms. Both are
+rows of the sign-off (``shorting_onset``, ``shorting_resistance_high`` and
+``shorting_resistance_low``, section 5).
+
+The driver closes the shorting path on ``short`` only once both output
+paths are seen open at their own gate nets, and every phase waits for the
+shorting path to be seen open. The path's gates are driven in sleep too,
+so they never float. The path is part of ``opastim_core`` and is drawn in
+its layout.
+
+4.3 Loss of the logic supply
+----------------------------
+
+The level shifters keep their last state when ``vccd`` falls while
+``vdd`` stays up, so a phase in progress would otherwise run on until the
+electrode reached the compliance edge. ``opastim_vccdsense`` in the
+``vdd`` domain trips when ``vccd`` falls under about 1 V (0.92 V typical,
+1.02 V slow and 0.96 V fast, falling) and clears again between 1.1 and
+1.3 V rising. It draws under 6 nA with ``vccd`` present. These figures
+come from a simulation of the detector alone at the three corners. When it
+trips it forces ``en``, ``cath`` and ``anod`` low after the shifters and
+requests shorting, and the shorting path still waits for the phase's path
+to be seen open. The time to stop a phase and the interlock margin are rows of
+the sign-off (``vccd_loss_stop`` and ``shorting_interlock``, section 5).
+
+4.4 Electrode voltage over many pulses
+--------------------------------------
+
+The residual charge of each pulse, at most 1 % of a phase after trim,
+would build up on the electrode without shorting. The record below comes
+from the channel's Verilog-A model running 1000 pulses with and without
+shorting.
+
+.. figure:: opastim_record.png
+   :alt: Electrode voltage over 1000 pulses with and without shorting
+
+   Electrode voltage over 1000 pulses. With shorting the electrode stays
+   within a few mV of ``vret`` between pulses. Without it the electrode
+   drifts to about -0.5 V, where the cathodic side runs out of headroom.
 
 5. Electrical characteristics
 =============================
 
-The table gives every row of the specification and every own row of the
-sign-off, with its limit and its worst figure over the corners and
-mismatch draws. The corners are typical (tt, 3.3 V, 37 C), slow (ss,
-3.3 V, 0 C, high resistors and capacitors) and fast (ff, 3.6 V, 70 C, low
-resistors and capacitors), with ``vccd`` at 1.8, 1.6 and 1.95 V. Rows with
-draws run 10 mismatch draws at each corner (20 for the DNL, 3 for the
-power-up rows); their seeds are fixed.
+The tables give every row of the specification and every own row of the
+sign-off, with its limit, its worst figure at each corner and its worst
+figure overall. Rows with samples run that many mismatch draws at each
+corner, with fixed seeds. Every row with the stage simulates
+``opastim_core`` from its extracted layout (capacitance only) and the
+other blocks from their schematics.
 
-The three figure columns come from three runs:
-
-- Extracted: the sign-off run of ``.ci/run`` on a clean clone at commit
-  383eb8a, where ``opastim_core`` is its extracted layout (capacitance
-  only) and the other blocks are schematics.
-- Schematic: ``signoff sim signoff/opastim.toml`` of every row's bench
-  with ``--schematic`` at commit 9d522a0, on the schematics without wire
-  loads. Its trim, balance, start-up and edge-glitch benches ran before
-  the solver settings of commit 383eb8a, which move their figures by at
-  most 0.02 % of the phase charge and 0.04 us of start-up.
-- Model: the ``agreement`` and ``dnl`` benches of the extracted run, which
-  run the Verilog-A model with the parameters of the same corner and draw.
-  A row that the model does not cover has no entry there.
-
-The last column names the corner, and the draw where there is one, of the
-worst extracted figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 12 12 12 16
-
-   * - Row
-     - Limit
-     - Schematic
-     - Extracted
-     - Model
-     - Worst at
-   * - Cathodic phase charge, code 31, 31 cycles, at typical (``function_typical``)
-     - 9.42 to 10.42 nC
-     - 9.701 nC
-     - 9.692 nC
-     - 9.691 nC
-     - typical
-   * - The same at every corner (``function_corners``)
-     - 7.94 to 11.90 nC
-     - 8.593 to 10.835 nC
-     - 8.584 to 10.825 nC
-     - 8.583 to 10.824 nC
-     - slow, fast
-   * - Net charge after two pulses at trim code 8, share of one phase (stretch)
-     - printed
-     - 0.126 to 0.219 %
-     - 0.106 to 0.199 %
-     -
-     - every corner
-   * - Peak output current at any phase edge, code 31 (``edge_peak``)
-     - at most 125 uA
-     - 120.9 uA
-     - 118.9 uA
-     -
-     - fast
-   * - Net charge after trim, code 31, 31 cycles, 10 draws (``charge_balance``)
-     - at most 1 %
-     - 0.374 %
-     - 0.377 %
-     -
-     - fast, draw 1
-   * - Net charge at trim code 8, 10 draws (stretch)
-     - printed
-     - 0.043 to 0.759 %
-     - 0.012 to 0.730 %
-     - 0.030 to 0.073 % (nominal)
-     - every corner
-   * - From ``en`` to the code-31 current within 2 % (``wake_settling``)
-     - at most 2 us
-     - 0.884 us
-     - 1.021 us
-     -
-     - slow
-   * - Code-31 current change at ``vret`` +-0.9 V (``compliance``)
-     - at most 3 %
-     - 0.162 %
-     - 0.162 %
-     -
-     - typical
-   * - Sleep current of the stage, bias excluded, 3.6 V, 70 C (``sleep_current``)
-     - at most 100 nA
-     - 10.50 nA
-     - 10.45 nA
-     -
-     - fast
-   * - Supply current, code 31, anodic phase, bias included (``supply_current``)
-     - at most 460 uA
-     - 242.8 uA
-     - 242.8 uA
-     -
-     - typical
-   * - Bias start-up after 1 us and 1 ms supply ramps (``bias_startup``)
-     - at most 20 us (5 us stretch)
-     - 1.52 us
-     - 1.55 us
-     -
-     - slow
-   * - DNL over both phases, 20 draws (``dnl``)
-     - at most 0.5 LSB (0.25 LSB stretch)
-     - 0.108 LSB
-     -
-     - 0.137 LSB
-     - slow, draw 18
-   * - Model against transistors, code-31 phase charge (``model_agreement``)
-     - at most 2 %
-     - 0.068 %
-     - 0.037 %
-     -
-     - typical
-   * - Sequencer bench, failed checks (``sequencer_bench``)
-     - 0
-     - 0 (RTL)
-     -
-     -
-     - no corner
-   * - Sequencer outputs unknown after reset (``sequencer_reset``)
-     - 0
-     - 0 (RTL)
-     -
-     -
-     - no corner
-   * - Routing and DRC violations of the sequencer's flow (``flow_violations``)
-     - 0
-     - 0 (routed)
-     -
-     -
-     - no corner
-   * - Worst setup slack, 5 % derate (``flow_setup_slack``)
-     - at least 0 ns
-     - 2555.5 ns (routed)
-     -
-     -
-     - ``ss_n40C_1v60``
-   * - Worst hold slack, 5 % derate (``flow_hold_slack``)
-     - at least 0 ns
-     - 0.294 ns (routed)
-     -
-     -
-     - ``ff_n40C_1v95``
-   * - DAC seen off before steering opens (own row ``dacoff_margin``)
-     - at least 0 ns
-     - 44.3 ns
-     - 26.0 ns
-     -
-     - slow
-   * - Net charge, code 31, one cycle (own row ``balance_duration1``)
-     - at most 1 %
-     - 0.863 %
-     - 0.435 %
-     -
-     - fast
-   * - Peak output current, code 31, one cycle (own row ``duration1_peak``)
-     - at most 125 uA
-     - 120.1 uA
-     - 117.8 uA
-     -
-     - fast
-   * - Net charge, code 1, 31 cycles (own row ``balance_amplitude1``)
-     - at most 1 %
-     - 0.132 %
-     - 0.246 %
-     - 0.035 to 0.073 % (nominal)
-     - slow
-   * - Largest current within 1 us of a phase edge, code 1 (own row ``edge_glitch``)
-     - at most 20 uA
-     - 17.7 uA
-     - 11.2 uA
-     -
-     - fast
-   * - Trim map, each code's ratio to code 8 against the map, 10 draws (own row ``trim_map``)
-     - at most 0.15 % at 3 sigma
-     - 0.123 %
-     - 0.145 %
-     -
-     - slow
-   * - Net charge of a code-1 pulse at the code-31 trim, 10 draws (stretch)
-     - printed
-     - 0.070 to 0.984 %
-     - 0.060 to 1.142 %
-     -
-     - every corner
-   * - Output current with ``vccd`` absent for 50 us, 3 draws (own row)
-     - at most 1 nA
-     - 0.0016 nA
-     - 0.0119 nA
-     -
-     - typical, draw 2
-   * - Stage supply current with ``vccd`` absent, 3 draws (own row)
-     - at most 100 nA
-     - 9.99 nA
-     - 10.08 nA
-     -
-     - fast, draw 1
-   * - Largest current with a phase requested together with ``en`` (own row ``wake_peak``)
-     - at most 125 uA
-     - 118.2 uA
-     - 121.7 uA
-     -
-     - fast
-   * - DNL of the nominal circuit (own row ``dnl_nominal``)
-     - at most 0.5 LSB
-     - 0.0023 LSB
-     -
-     - 0.0052 LSB
-     - fast
-   * - Sequencer bench on the flow's final netlist (own row ``flow_netlist``)
-     - 0
-     - 0 (netlist)
-     -
-     -
-     - no corner
-   * - Core alone, code-31 sink current at ``vret`` (core row ``core_sink``)
-     - 83 to 115 uA
-     - not run
-     - 87.1 to 109.7 uA
-     -
-     - slow, fast
-   * - Core alone, mirror ratio at code 31, trim code 8 (core row ``core_ratio``)
-     - 0.99 to 1.01
-     - not run
-     - 1.0005 to 1.0010
-     -
-     - fast
+.. include:: results.rst
 
 The agreement bench also prints the model's anodic charge error against
 the transistors at codes 1, 15 and 16, where the model interpolates the
-mirror's ratio in the current: at most 0.113 % (code 1, slow), 0.031 %
-(code 15, slow) and 0.022 % (code 16, fast). The core's own rows are met
-but held open by the sign-off (section 8).
+mirror's ratio in the current. In the sign-off run at commit 383eb8a it
+was at most 0.113 % (code 1, slow), 0.031 % (code 15, slow) and 0.022 %
+(code 16, fast). The core's own rows are met but held open by the
+sign-off (section 8).
 
 The sequencer rows are judged on the RTL in Icarus. The logic bench
 compares every output twice a cycle with a behavioural model of the state
-table, 23,170 checks over 2,313 cycles: every pairing of amplitudes and
-durations 1, 2, 16 and 31, a start in each busy state, a zero duration, a
-reset in each state, back-to-back pulses and 1,500 cycles of seeded random
-stimulus. The reset test starts with every output unknown. The flow rows
-come from the routed sequencer, 86 cells in a die of 60 by 60 um. Setup
-is timed at the ``ss_n40C_1v60`` view and hold at the ``ff_n40C_1v95``
-view, each with a 5 % derate. The flow's final netlist then passes the same logic bench on
-the PDK's functional cell models.
+table: every pairing of amplitudes and durations 1, 2, 16 and 31, a start
+in each busy state, a zero duration, a reset in each state, back-to-back
+pulses and 1,500 cycles of seeded random stimulus. The reset test starts
+with every output unknown. The flow rows come from the routed sequencer
+in a die of 60 by 60 um. Setup is timed at the ``ss_n40C_1v60`` view and
+hold at the ``ff_n40C_1v95`` view, each with a 5 % derate. The flow's
+final netlist then passes the same logic bench on the PDK's functional
+cell models.
 
-The curves below come from the same extracted run. The two pulses of the
-whole channel at typical show the phase currents and the electrode
-voltage.
+The plots below were drawn by ``make plots`` from the runs of ``make
+plot-runs`` at commit e0e676e (the DAC's transfer from the model's runs
+at commit d4f99fc), on the extracted ``opastim_core`` with the other
+blocks as schematics. The two pulses of the whole channel at typical show
+the phase currents and the electrode voltage.
 
 .. image:: opastim_channel_pulses.png
    :alt: Two pulses of the channel at typical
@@ -467,8 +385,8 @@ phases, at the three corners. The current falls faster beyond ``vret``
 .. image:: opastim_compliance.png
    :alt: Code-31 current against output voltage
 
-Each trim code's mirror ratio to code 8 follows the designed map in every
-draw.
+Each trim code's mirror ratio to code 8 follows the designed map at every
+corner.
 
 .. image:: opastim_trim_map.png
    :alt: Trim map
@@ -502,17 +420,37 @@ code is then held on the ``trim`` pins. The residual after trim is at most
 half a step (0.375 %) plus the map error of each code (own row
 ``trim_map``) and the edges of the pulse.
 
+The trim is found at amplitude code 31, and its step is larger at small
+amplitudes: 0.93 % of the anodic current at amplitude code 1 against
+0.75 % at code 31. A channel trimmed to trim code k at amplitude code 31
+is therefore off by a further (k - 8) x 0.18 % at amplitude code 1, which
+is -1.46 % at trim code 0 and +1.28 % at trim code 15 (design review of
+the architecture, section 5, finding 37). The stretch row
+``trimmed_amplitude1`` prints the code-1 balance after the code-31 trim.
+
 7. Layout
 =========
 
 The drawn part of the macro is ``opastim_core``, placed by the Magic Tcl
-script ``layout/opastim_core.tcl`` from the PDK's device generators. It
-is 259 by 745 um. The DAC's 34 units (3 reference, 31 switched) with
-their cascodes form one common-centroid array, each bit's units placed
-symmetrically about the centre with the reference units in the middle,
-ringed by dummies. The mirror's 154 unit devices (input, fixed output and
-trim composites) are interleaved in a second common-centroid array with
-dummies, every unit in the same orientation. The switches, the bit-line
+script ``layout/opastim_core.tcl`` from the PDK's device generators. The
+GDS built at commit 09747ce is 263.8 by 752.0 um.
+
+The DAC's 34 units (3 reference, 31 switched) with their cascodes form one
+common-centroid array ringed by dummies. Each bit's units pair up through
+the array's centre and the three reference units sit on it. Bit 0 has a
+single unit, which sits next to the centre opposite a dummy.
+
+The mirror's 154 unit devices (input, fixed output and trim composites)
+are interleaved in a second array with a ring of dummies, every unit in
+the same orientation. Each group takes slot pairs through the array's
+centre, nearest first, but the array is not symmetric in every part. The
+fixed output stack sits one row, about 20 um, off the centre, and the 27
+input and 27 output single units each leave one unit unpaired. The
+centroids of the input and of the output at trim code 8 therefore differ
+by about 2.5 um (design review of the architecture, section 5, finding
+39).
+
+The output switches, the shorting path with its resistor, the bit-line
 filters and the cascode-gate devices are placed around the arrays. The
 core passes DRC in KLayout and Magic and LVS against its schematic, and
 every row of the channel simulates its extracted netlist (capacitance
@@ -535,16 +473,18 @@ them breaks a row of the specification.
 - The anodic output resistance at code 31 is 6.6 to 8.3 MOhm (``agreement``
   block runs at the three corners), against the 25 MOhm a side that the
   balance budget assumed. The cathodic side has 25 to 30 MOhm. The
-  compliance row is met with 0.16 %, but the compliance share of the
-  balance budget is nearer 0.1 % than the 0.05 % assumed.
+  compliance row was met with 0.16 % in the sign-off run at commit
+  383eb8a, but the compliance share of the balance budget is nearer 0.1 %
+  than the 0.05 % assumed.
 - At the start of each pulse, when ``en`` rises and before the cathodic
   phase, the output carries a spike of 13.8 uA at typical (``channel``
-  bench). No row covers a current outside the phase edges.
+  bench, design review of the architecture, finding 27). No row covers a
+  current outside the phase edges.
 - The thinnest margins on the extracted core are the edge peak and the
   wake peak at the fast corner and the trim map at the slow corner (see
   section 5).
-- A record of 1000 pulses holding the electrode within +-50 mV waits for a
-  shorting phase. Trim quantisation alone leaves up to 36 pC a pulse.
+- The record of 1000 pulses (section 4.4) is a run of the model, not of
+  the transistors. Trim quantisation alone leaves up to 36 pC a pulse.
 - The range crossings (slow at 70 C, fast at 3.3 V, typical with high and
   low passives) were run for the core and the wake bench only.
 - The sequencer's flow extracts one SPEF with its nominal rules for both
