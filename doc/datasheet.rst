@@ -118,7 +118,9 @@ The table lists the channel's pins. Logic pins switch at half of ``vccd``.
    * - ``rst_n``
      - input
      - ``vccd``
-     - Asynchronous reset to sleep, active low
+     - Asynchronous reset, active low; at the first clock edge after its
+       release the sequencer enters Short if ``short_en`` is high there,
+       Sleep otherwise
    * - ``start``
      - input
      - ``vccd``
@@ -317,6 +319,9 @@ trips it forces ``en``, ``cath`` and ``anod`` low after the shifters and
 requests shorting, and the shorting path still waits for the phase's path
 to be seen open. The time to stop a phase and the interlock margin are rows of
 the sign-off (``vccd_loss_stop`` and ``shorting_interlock``, section 5).
+When ``vccd`` returns, the logic's reset holds the sequencer, and the
+sequencer leaves reset into Short if ``short_en`` is high, so the
+electrode stays shorted until the next ``start``.
 
 4.4 Electrode voltage over many pulses
 --------------------------------------
