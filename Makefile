@@ -15,8 +15,8 @@ include mk/plots.mk
 proof: cosim layout
 	signoff sim signoff/opastim.toml channel --corner typical --out build/proof
 
-# Tcl tests of the trim procedure and bench measurements, Python tests of
-# the plots' run readers
+# Tcl tests of the trim procedure, the bench measurements and the unit
+# decks, Python tests of the plots' run readers
 unit:
 	tclsh tests/run.tcl
 	python3 tests/test_plots.py

@@ -58,17 +58,21 @@ celec electrode vret 25n
 
 .control
 run
-let icath = (i(vprobe) - abs(i(vprobe))) / 2
-meas tran qcath_short integ icath from=0 to=28u
-meas tran qnet_short  integ i(vprobe) from=0 to=28u
-meas tran imax max i(vprobe) from=0 to=28u
-meas tran imin min i(vprobe) from=0 to=28u
-let duration1_pct = 100 * abs(qnet_short) / abs(qcath_short)
-let charge_short_pc = abs(qcath_short) * 1e12
-let peak_ua = abs(imax) * 1e6
-if abs(imin) > abs(imax)
-  let peak_ua = abs(imin) * 1e6
-end
+
+* net charge of the pulse, share of its cathodic charge
+let charge_signal = i(vprobe)
+let charge_from = 0
+let charge_to = 28e-6
+.include measure/charge.inc
+let duration1_pct = charge_share_pct
+let charge_short_pc = charge_cathodic * 1e12
+
+* largest output current
+let peak_signal = i(vprobe)
+let peak_from = 0
+let peak_to = 28e-6
+.include measure/peak.inc
+let peak_ua = peak_magnitude * 1e6
 print charge_short_pc duration1_pct peak_ua
 .endc
 .end

@@ -58,14 +58,15 @@ run
 let icath = (i(vprobe) - abs(i(vprobe))) / 2
 meas tran qcath integ icath from=0 to=215u
 meas tran qnet  integ i(vprobe) from=0 to=440u
-meas tran imax  max i(vprobe) from=0 to=440u
-meas tran imin  min i(vprobe) from=0 to=440u
 let phase_charge_nc = abs(qcath) * 1e9
 let residual_pct = 100 * abs(qnet) / abs(qcath)
-let peak_ua = abs(imax) * 1e6
-if abs(imin) > abs(imax)
-  let peak_ua = abs(imin) * 1e6
-end
+
+* largest output current
+let peak_signal = i(vprobe)
+let peak_from = 0
+let peak_to = 440e-6
+.include measure/peak.inc
+let peak_ua = peak_magnitude * 1e6
 print phase_charge_nc residual_pct peak_ua
 
 * waveforms for the datasheet

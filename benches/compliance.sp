@@ -76,12 +76,18 @@ meas tran anod_p900  avg i(vout) from=62u to=62.8u
 meas tran anod_p1200 avg i(vout) from=64u to=64.8u
 
 * limit figure: the +-0.9 V points against vret
-let errors = vector(4)
-let errors[0] = 100 * abs(cath_p900 / cath_mid - 1)
-let errors[1] = 100 * abs(cath_m900 / cath_mid - 1)
-let errors[2] = 100 * abs(anod_p900 / anod_mid - 1)
-let errors[3] = 100 * abs(anod_m900 / anod_mid - 1)
-let error_pct = vecmax(errors)
+let change_values = vector(4)
+let change_values[0] = cath_p900
+let change_values[1] = cath_m900
+let change_values[2] = anod_p900
+let change_values[3] = anod_m900
+let change_references = vector(4)
+let change_references[0] = cath_mid
+let change_references[1] = cath_mid
+let change_references[2] = anod_mid
+let change_references[3] = anod_mid
+.include measure/change.inc
+let error_pct = change_worst_pct
 print error_pct
 
 * current magnitudes along the sweep, for the datasheet

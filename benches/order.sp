@@ -56,106 +56,228 @@ vout out vret 0
 .control
 run
 
+* ---------------------------------------------------------------------------
+* Gaps between edges
+* ---------------------------------------------------------------------------
+* Every edge is searched for after the event that starts it, because the
+* driver's outputs follow vdd during the 1 us supply ramp and a search from
+* zero lands there. Each gap is from the first line's edge to the second's.
+let gap_from_level = half
+let gap_to_level = half
+
 * equalisation
-meas tran eq_cath_s trig v(xstage.cweak) val=$&half rise=1 targ v(xstage.cmain) val=$&half rise=1
-meas tran eq_anod_s trig v(xstage.aweak) val=$&half rise=1 targ v(xstage.amain) val=$&half rise=1
+set gap_from_signal = "v(xstage.cweak)"
+set gap_from_edge = rise
+set gap_to_signal = "v(xstage.cmain)"
+set gap_to_edge = rise
+let gap_from_after = 4e-6
+let gap_to_after = 4e-6
+.include measure/gap.inc
+let eq_cath_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.aweak)"
+set gap_to_signal = "v(xstage.amain)"
+let gap_from_after = 5.5e-6
+let gap_to_after = 5.5e-6
+.include measure/gap.inc
+let eq_anod_ns = gap * 1e9
 
 * phase starts and ends, from the shifted phase inputs to the current path
-meas tran start_cath_s trig v(xstage.cath_h) val=$&half rise=1 targ v(xstage.b4)   val=$&half td=4u rise=1
-meas tran start_anod_s trig v(xstage.anod_h) val=$&half rise=1 targ v(xstage.arel) val=$&half rise=1
-meas tran stop_cath_s  trig v(xstage.cath_h) val=$&half fall=1 targ v(xstage.b4)   val=$&half td=5.5u fall=1
-meas tran stop_anod_s  trig v(xstage.anod_h) val=$&half fall=1 targ v(xstage.arel) val=$&half fall=1
+set gap_from_signal = "v(xstage.cath_h)"
+set gap_to_signal = "v(xstage.b4)"
+let gap_from_after = 4e-6
+let gap_to_after = 4e-6
+.include measure/gap.inc
+let start_cath_ns = gap * 1e9
 
-* cathodic start: filtered lines down, then steering opens
-meas tran down0 when v(xstage.s0)=$&safe td=4u fall=1
-meas tran down1 when v(xstage.s1)=$&safe td=4u fall=1
-meas tran down2 when v(xstage.s2)=$&safe td=4u fall=1
-meas tran down3 when v(xstage.s3)=$&safe td=4u fall=1
-meas tran down4 when v(xstage.s4)=$&safe td=4u fall=1
-meas tran steer_open when v(xstage.steer)=$&half td=4u fall=1
-meas tran gap_dacon_s trig v(xstage.cmain) val=$&half rise=1 targ v(xstage.b4) val=$&half td=4u rise=1
+set gap_from_signal = "v(xstage.anod_h)"
+set gap_to_signal = "v(xstage.arel)"
+let gap_from_after = 5.5e-6
+let gap_to_after = 5.5e-6
+.include measure/gap.inc
+let start_anod_ns = gap * 1e9
 
-* cathodic end: filtered lines down, then the switches open
-meas tran end0 when v(xstage.s0)=$&safe td=5.5u fall=1
-meas tran end1 when v(xstage.s1)=$&safe td=5.5u fall=1
-meas tran end2 when v(xstage.s2)=$&safe td=5.5u fall=1
-meas tran end3 when v(xstage.s3)=$&safe td=5.5u fall=1
-meas tran end4 when v(xstage.s4)=$&safe td=5.5u fall=1
-meas tran cmain_open when v(xstage.cmain)=$&half td=5.5u fall=1
-meas tran gap_return_s trig v(xstage.cmain) val=$&half td=5.5u fall=1 targ v(xstage.steer) val=$&half td=5.5u rise=1
-meas tran gap_cross_s  trig v(xstage.cmain) val=$&half td=5.5u fall=1 targ v(xstage.aweak) val=$&half rise=1
-meas tran gap_arel_s   trig v(xstage.amain) val=$&half rise=1 targ v(xstage.arel) val=$&half rise=1
+set gap_from_signal = "v(xstage.cath_h)"
+set gap_from_edge = fall
+set gap_to_signal = "v(xstage.b4)"
+set gap_to_edge = fall
+.include measure/gap.inc
+let stop_cath_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.anod_h)"
+set gap_to_signal = "v(xstage.arel)"
+let gap_from_after = 7e-6
+let gap_to_after = 7e-6
+.include measure/gap.inc
+let stop_anod_ns = gap * 1e9
+
+* cathodic start: DAC on after the main switch closes
+set gap_from_signal = "v(xstage.cmain)"
+set gap_from_edge = rise
+set gap_to_signal = "v(xstage.b4)"
+set gap_to_edge = rise
+let gap_from_after = 4e-6
+let gap_to_after = 4e-6
+.include measure/gap.inc
+let gap_dacon_ns = gap * 1e9
+
+* cathodic end: steering back, and the anodic weak switch closing
+set gap_from_signal = "v(xstage.cmain)"
+set gap_from_edge = fall
+set gap_to_signal = "v(xstage.steer)"
+set gap_to_edge = rise
+let gap_from_after = 5.5e-6
+let gap_to_after = 5.5e-6
+.include measure/gap.inc
+let gap_return_ns = gap * 1e9
+
+set gap_to_signal = "v(xstage.aweak)"
+.include measure/gap.inc
+let gap_cross_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.amain)"
+set gap_from_edge = rise
+set gap_to_signal = "v(xstage.arel)"
+.include measure/gap.inc
+let gap_arel_ns = gap * 1e9
 
 * anodic end
-meas tran gap_hold_s trig v(xstage.arel) val=$&half fall=1 targ v(xstage.amain) val=$&half td=7u fall=1
-
-* main switch gate edges, 10 to 90 %
-meas tran cmain_rise_s  trig v(xstage.cmain)  val=$&low  td=4u rise=1 targ v(xstage.cmain)  val=$&high td=4u rise=1
-meas tran cmain_fall_s  trig v(xstage.cmain)  val=$&high td=5u fall=1 targ v(xstage.cmain)  val=$&low  td=5u fall=1
-meas tran cmainb_fall_s trig v(xstage.cmainb) val=$&high td=4u fall=1 targ v(xstage.cmainb) val=$&low td=4u fall=1
-meas tran cmainb_rise_s trig v(xstage.cmainb) val=$&low  td=5u rise=1 targ v(xstage.cmainb) val=$&high td=5u rise=1
-meas tran amain_rise_s  trig v(xstage.amain)  val=$&low  td=5.5u rise=1 targ v(xstage.amain)  val=$&high td=5.5u rise=1
-meas tran amain_fall_s  trig v(xstage.amain)  val=$&high td=7u fall=1 targ v(xstage.amain)  val=$&low  td=7u fall=1
-meas tran amainb_fall_s trig v(xstage.amainb) val=$&high td=5.5u fall=1 targ v(xstage.amainb) val=$&low td=5.5u fall=1
-meas tran amainb_rise_s trig v(xstage.amainb) val=$&low  td=7u rise=1 targ v(xstage.amainb) val=$&high td=7u rise=1
+set gap_from_signal = "v(xstage.arel)"
+set gap_from_edge = fall
+set gap_to_signal = "v(xstage.amain)"
+set gap_to_edge = fall
+let gap_from_after = 7e-6
+let gap_to_after = 7e-6
+.include measure/gap.inc
+let gap_hold_ns = gap * 1e9
 
 * en together with anod
-meas tran wake_anod_s trig v(xstage.anod_h) val=$&half rise=2 targ v(xstage.arel) val=$&half rise=2
+set gap_from_signal = "v(xstage.anod_h)"
+set gap_from_edge = rise
+set gap_to_signal = "v(xstage.arel)"
+set gap_to_edge = rise
+let gap_from_after = 8.5e-6
+let gap_to_after = 8.5e-6
+.include measure/gap.inc
+let wake_anod_ns = gap * 1e9
+
+* ---------------------------------------------------------------------------
+* Main switch gate edges, 10 to 90 %
+* ---------------------------------------------------------------------------
+set gap_from_signal = "v(xstage.cmain)"
+set gap_to_signal = "v(xstage.cmain)"
+set gap_from_edge = rise
+set gap_to_edge = rise
+let gap_from_level = low
+let gap_to_level = high
+let gap_from_after = 4e-6
+let gap_to_after = 4e-6
+.include measure/gap.inc
+let cmain_rise_ns = gap * 1e9
+
+set gap_from_edge = fall
+set gap_to_edge = fall
+let gap_from_level = high
+let gap_to_level = low
+let gap_from_after = 5e-6
+let gap_to_after = 5e-6
+.include measure/gap.inc
+let cmain_fall_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.cmainb)"
+set gap_to_signal = "v(xstage.cmainb)"
+let gap_from_after = 4e-6
+let gap_to_after = 4e-6
+.include measure/gap.inc
+let cmainb_fall_ns = gap * 1e9
+
+set gap_from_edge = rise
+set gap_to_edge = rise
+let gap_from_level = low
+let gap_to_level = high
+let gap_from_after = 5e-6
+let gap_to_after = 5e-6
+.include measure/gap.inc
+let cmainb_rise_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.amain)"
+set gap_to_signal = "v(xstage.amain)"
+let gap_from_after = 5.5e-6
+let gap_to_after = 5.5e-6
+.include measure/gap.inc
+let amain_rise_ns = gap * 1e9
+
+set gap_from_edge = fall
+set gap_to_edge = fall
+let gap_from_level = high
+let gap_to_level = low
+let gap_from_after = 7e-6
+let gap_to_after = 7e-6
+.include measure/gap.inc
+let amain_fall_ns = gap * 1e9
+
+set gap_from_signal = "v(xstage.amainb)"
+set gap_to_signal = "v(xstage.amainb)"
+let gap_from_after = 5.5e-6
+let gap_to_after = 5.5e-6
+.include measure/gap.inc
+let amainb_fall_ns = gap * 1e9
+
+set gap_from_edge = rise
+set gap_to_edge = rise
+let gap_from_level = low
+let gap_to_level = high
+let gap_from_after = 7e-6
+let gap_to_after = 7e-6
+.include measure/gap.inc
+let amainb_rise_ns = gap * 1e9
+
+let edges = vector(8)
+let edges[0] = cmain_rise_ns
+let edges[1] = cmain_fall_ns
+let edges[2] = cmainb_rise_ns
+let edges[3] = cmainb_fall_ns
+let edges[4] = amain_rise_ns
+let edges[5] = amain_fall_ns
+let edges[6] = amainb_rise_ns
+let edges[7] = amainb_fall_ns
+let edge_min_ns = vecmin(edges)
+let edge_max_ns = vecmax(edges)
+
+* ---------------------------------------------------------------------------
+* Interlock margins
+* ---------------------------------------------------------------------------
+* cathodic start: filtered lines down, then steering opens
+set latest_lines = ( xstage.s0 xstage.s1 xstage.s2 xstage.s3 xstage.s4 )
+set latest_edge = fall
+let latest_level = safe
+let latest_after = 4e-6
+.include measure/latest.inc
+let lines_down = latest_time
+set crossing_signal = "v(xstage.steer)"
+set crossing_edge = fall
+let crossing_level = half
+let crossing_after = 4e-6
+.include measure/crossing.inc
+let margin_dacoff_ns = (crossing_time - lines_down) * 1e9
+
+* cathodic end: filtered lines down, then the switches open
+let latest_after = 5.5e-6
+.include measure/latest.inc
+let lines_end = latest_time
+set crossing_signal = "v(xstage.cmain)"
+let crossing_level = half
+let crossing_after = 5.5e-6
+.include measure/crossing.inc
+let margin_release_ns = (crossing_time - lines_end) * 1e9
 
 * largest output current
-meas tran imax max i(vout) from=2u to=10u
-meas tran imin min i(vout) from=2u to=10u
+let peak_signal = i(vout)
+let peak_from = 2e-6
+let peak_to = 10e-6
+.include measure/peak.inc
+let peak_ua = peak_magnitude * 1e6
 
-let down = vector(5)
-let down[0] = down0
-let down[1] = down1
-let down[2] = down2
-let down[3] = down3
-let down[4] = down4
-let ends = vector(5)
-let ends[0] = end0
-let ends[1] = end1
-let ends[2] = end2
-let ends[3] = end3
-let ends[4] = end4
-let edges = vector(8)
-let edges[0] = cmain_rise_s
-let edges[1] = cmain_fall_s
-let edges[2] = cmainb_rise_s
-let edges[3] = cmainb_fall_s
-let edges[4] = amain_rise_s
-let edges[5] = amain_fall_s
-let edges[6] = amainb_rise_s
-let edges[7] = amainb_fall_s
-
-let margin_dacoff_ns  = (steer_open - vecmax(down)) * 1e9
-let margin_release_ns = (cmain_open - vecmax(ends)) * 1e9
-let eq_cath_ns        = eq_cath_s * 1e9
-let eq_anod_ns        = eq_anod_s * 1e9
-let start_cath_ns     = start_cath_s * 1e9
-let start_anod_ns     = start_anod_s * 1e9
-let stop_cath_ns      = stop_cath_s * 1e9
-let stop_anod_ns      = stop_anod_s * 1e9
-let gap_dacon_ns      = gap_dacon_s * 1e9
-let gap_return_ns     = gap_return_s * 1e9
-let gap_cross_ns      = gap_cross_s * 1e9
-let gap_arel_ns       = gap_arel_s * 1e9
-let gap_hold_ns       = gap_hold_s * 1e9
-let wake_anod_ns      = wake_anod_s * 1e9
-let cmain_rise_ns     = cmain_rise_s * 1e9
-let cmain_fall_ns     = cmain_fall_s * 1e9
-let cmainb_rise_ns    = cmainb_rise_s * 1e9
-let cmainb_fall_ns    = cmainb_fall_s * 1e9
-let amain_rise_ns     = amain_rise_s * 1e9
-let amain_fall_ns     = amain_fall_s * 1e9
-let amainb_rise_ns    = amainb_rise_s * 1e9
-let amainb_fall_ns    = amainb_fall_s * 1e9
-let edge_min_ns       = vecmin(edges) * 1e9
-let edge_max_ns       = vecmax(edges) * 1e9
-let peak_ua           = abs(imax) * 1e6
-if abs(imin) > abs(imax)
-  let peak_ua = abs(imin) * 1e6
-end
 print margin_dacoff_ns margin_release_ns eq_cath_ns eq_anod_ns
 print start_cath_ns start_anod_ns stop_cath_ns stop_anod_ns
 print gap_dacon_ns gap_return_ns gap_cross_ns gap_arel_ns gap_hold_ns

@@ -6,9 +6,11 @@ opastim startup bench
 .param vdd=3.3 vccd=1.8
 
 * ---------------------------------------------------------------------------
-* Short ramp, 1 us
+* Short ramp, 1 us, then a dip
 * ---------------------------------------------------------------------------
-vdd_short  vdd_short  0 pwl 0 0 1u {vdd}
+* Once both copies have settled, vdd falls to 2.0 V in 1 us at 1.05 ms,
+* stays there for 10 us and is back at 1.062 ms.
+vdd_short  vdd_short  0 pwl 0 0 1u {vdd} 1.05m {vdd} 1.051m 2.0 1.061m 2.0 1.062m {vdd}
 vccd_short vccd_short 0 pwl 0 0 1u {vccd}
 vret_short vret_short 0 pwl 0 0 1u {vdd/2}
 xbias_short iref_short vdd_short 0 opastim_bias
@@ -65,49 +67,52 @@ celec_long elec_long vret_long 25n
 * Core branch current, time to within 2 % of its final value
 * ---------------------------------------------------------------------------
 * The current of the core's diode is probed, not iref, because a stage that
-* fails to wake would hide a working bias. Vector arithmetic is used in place
-* of meas, so no figure can rest on a failed measure. The settling time is
-* taken at the first sample back inside the band, which errs late.
+* fails to wake would hide a working bias. The final value of each ramp is
+* its sample at 1.05 ms, the start of the dip, and after the dip the last
+* sample. The dip's recovery counts from the dip's end, and a bias that
+* comes back to another current than before the dip reads 1000 us.
 * Unchanged devices are bypassed, which moved the slow corner's figure by
 * 0.04 us, less than the 0.5 us step.
 .options bypass=1
 
 .control
 save @m.xbias_short.xn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbias_long.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 10n 1.05m 0 0.5u
+tran 10n 1.1m 0 0.5u
 
 let nominal = 2.38e-6
 let current_short = @m.xbias_short.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let current_long = @m.xbias_long.xn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let last = length(time) - 1
-let final_short = current_short[last]
-let final_long = current_long[last]
+let settle_band = 0.02
 
-* last sample outside the band, then the one after it
-let outside_short = abs(current_short - final_short) gt 0.02 * abs(final_short)
-let outside_long = abs(current_long - final_long) gt 0.02 * abs(final_long)
-let index = vector(length(time))
-let after_short = vecmax(index * outside_short) + 1
-let after_long = vecmax(index * outside_long) + 1
-if after_short > last
-  let after_short = last
-end
-if after_long > last
-  let after_long = last
-end
-let settle_short_us = (time[after_short] - 1e-6) * 1e6
-let settle_long_us = (time[after_long] - 1e-3) * 1e6
-if settle_short_us < 0
-  let settle_short_us = 0
-end
-if settle_long_us < 0
-  let settle_long_us = 0
-end
+* ramps
+let settle_signal = current_short
+let settle_event = 1e-6
+let settle_final_from = 1.05e-3
+let settle_final_to = 1.05e-3
+.include measure/settle.inc
+let final_short = settle_final
+let settle_short_us = settle_time * 1e6
+
+let settle_signal = current_long
+let settle_event = 1e-3
+.include measure/settle.inc
+let final_long = settle_final
+let settle_long_us = settle_time * 1e6
+
+* dip
+let settle_signal = current_short
+let settle_event = 1.062e-3
+let settle_final_from = 1.1e-3
+let settle_final_to = 1.1e-3
+.include measure/settle.inc
+let final_dip = settle_final
+let dip_recovery_us = settle_time * 1e6
 
 * figures
 let core_short_ua = final_short * 1e6
 let core_long_ua = final_long * 1e6
-print core_short_ua core_long_ua settle_short_us settle_long_us
+let core_dip_ua = final_dip * 1e6
+print core_short_ua core_long_ua core_dip_ua settle_short_us settle_long_us
 let settle_us = settle_short_us
 if settle_long_us > settle_short_us
   let settle_us = settle_long_us
@@ -117,6 +122,12 @@ if wrong
   echo "settle_us = 1000"
 else
   print settle_us
+end
+let lost = wrong or abs(final_dip / final_short - 1) gt settle_band
+if lost
+  echo "dip_recovery_us = 1000"
+else
+  print dip_recovery_us
 end
 .endc
 .end

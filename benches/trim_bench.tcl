@@ -317,6 +317,12 @@ if {$code != $middle_code} {
 }
 lassign [phase_pair $log q_cathodic_small q_anodic_small] q_cathodic_small q_anodic_small
 
+# The trimmed pulse must show the trim code, so a code that never reached
+# the mirror fails the bench.
+if {[catch {trim::verify $q_anodic_untrimmed $q_anodic_trimmed $code} trim_error]} {
+    fail "trimmed pulse: $trim_error"
+}
+
 if {[catch {
     set untrimmed [measure::imbalance_pct $q_cathodic_untrimmed $q_anodic_untrimmed]
     set balance [measure::imbalance_pct $q_cathodic_trimmed $q_anodic_trimmed]
@@ -326,6 +332,7 @@ if {[catch {
 }
 
 puts "trim_code = $code"
+puts "trim_error_pct = [format %.6g $trim_error]"
 puts "untrimmed_pct = [format %.6g $untrimmed]"
 puts "balance_pct = [format %.6g $balance]"
 puts "amplitude1_pct = [format %.6g $amplitude1]"

@@ -58,44 +58,16 @@ vout out vret 0
 run
 
 * average current over the last 1 us of each window
-meas tran i0  avg i(vout) from=8.6u   to=9.6u
-meas tran i1  avg i(vout) from=10.2u  to=11.2u
-meas tran i2  avg i(vout) from=11.8u  to=12.8u
-meas tran i3  avg i(vout) from=13.4u  to=14.4u
-meas tran i4  avg i(vout) from=15u    to=16u
-meas tran i5  avg i(vout) from=16.6u  to=17.6u
-meas tran i6  avg i(vout) from=18.2u  to=19.2u
-meas tran i7  avg i(vout) from=19.8u  to=20.8u
-meas tran i8  avg i(vout) from=21.4u  to=22.4u
-meas tran i9  avg i(vout) from=23u    to=24u
-meas tran i10 avg i(vout) from=24.6u  to=25.6u
-meas tran i11 avg i(vout) from=26.2u  to=27.2u
-meas tran i12 avg i(vout) from=27.8u  to=28.8u
-meas tran i13 avg i(vout) from=29.4u  to=30.4u
-meas tran i14 avg i(vout) from=31u    to=32u
-meas tran i15 avg i(vout) from=32.6u  to=33.6u
+let window_signal = i(vout)
+let window_from = vector(16) * 1.6e-6 + 8.6e-6
+let window_to = vector(16) * 1.6e-6 + 9.6e-6
+.include measure/window.inc
+let current = window_mean
 
 * deviation of each code's ratio to code 8 from 0.94 + 0.0075 code
-let current = vector(16)
-let current[0]  = i0
-let current[1]  = i1
-let current[2]  = i2
-let current[3]  = i3
-let current[4]  = i4
-let current[5]  = i5
-let current[6]  = i6
-let current[7]  = i7
-let current[8]  = i8
-let current[9]  = i9
-let current[10] = i10
-let current[11] = i11
-let current[12] = i12
-let current[13] = i13
-let current[14] = i14
-let current[15] = i15
-let code = vector(16)
-let deviation = 100 * (current / current[8] / (0.94 + 0.0075 * code) - 1)
-let map_error_pct = vecmax(abs(deviation))
+let map_current = current
+.include measure/map.inc
+let deviation = map_deviation_pct
 let step_pct = 100 * (current[15] - current[0]) / current[8] / 15
 let code0_pct = deviation[0]
 let code7_pct = deviation[7]

@@ -10,11 +10,12 @@ vdd  vdd  0 pwl 0 0 1u {vdd}
 vccd vccd 0 pwl 0 0 1u {vccd}
 xbias iref vdd 0 opastim_bias
 
-* logic inputs through a cell's drive: cathodic request with en at 4 us,
-* sleep at 11.5 us, anodic request with en at 15.5 us
-ven   en_s   0 pwl 0 0 4u 0 4.001u {vccd} 11.5u {vccd} 11.501u 0 15.5u 0 15.501u {vccd}
-vcath cath_s 0 pwl 0 0 4u 0 4.001u {vccd} 11.5u {vccd} 11.501u 0
-vanod anod_s 0 pwl 0 0 15.5u 0 15.501u {vccd}
+* logic inputs through a cell's drive: a cathodic phase of 31 cycles with en
+* at 4 us, sleep at 103.2 us, an anodic phase of 31 cycles with en at
+* 107.2 us
+ven   en_s   0 pwl 0 0 4u 0 4.001u {vccd} 103.2u {vccd} 103.201u 0 107.2u 0 107.201u {vccd}
+vcath cath_s 0 pwl 0 0 4u 0 4.001u {vccd} 103.2u {vccd} 103.201u 0
+vanod anod_s 0 pwl 0 0 107.2u 0 107.201u {vccd}
 vcode code_s 0 {vccd}
 ren   en_s   en   2k
 rcath cath_s cath 2k
@@ -38,32 +39,44 @@ xstage out vret iref en cath anod 0 code0 code1 code2 code3 code4
 vret vret 0 {vdd/2}
 vout out vret 0
 
-* 2 ns steps at most: with 5 ns the DAC's turn-on transient reads 6 % high
-.tran 1n 23u 0 2n
+* The edges need fine steps: with a 5 ns maximum step the DAC's turn-on
+* transient read 6 % high. The truncation-error tolerance is tightened
+* instead (trtol=1 against 7), so the steps shrink at the edges alone and
+* the flat phases run at 50 ns. Against 2 ns steps throughout, the peak
+* moved by 0.02 % at typical.
+.options trtol=1
+.tran 1n 206.4u 0 50n
 .save i(vout)
 
 .control
 run
-meas tran final_cath avg i(vout) from=9u to=11u
-meas tran final_anod avg i(vout) from=20.5u to=22.5u
-let err_cath = abs(i(vout) - final_cath) - 0.02 * abs(final_cath)
-let err_anod = abs(i(vout) - final_anod) - 0.02 * abs(final_anod)
-meas tran cross_cath when err_cath=0 cross=last from=4u to=9u
-meas tran cross_anod when err_anod=0 cross=last from=15.5u to=20.5u
-let settle_cath_us = (cross_cath - 4e-6) * 1e6
-let settle_anod_us = (cross_anod - 15.5e-6) * 1e6
+
+* settling from en to 2 % of the mean over the last 5 us of each phase
+let settle_signal = i(vout)
+let settle_band = 0.02
+let settle_event = 4e-6
+let settle_final_from = 98.2e-6
+let settle_final_to = 103.2e-6
+.include measure/settle.inc
+let settle_cath_us = settle_time * 1e6
+
+let settle_event = 107.2e-6
+let settle_final_from = 201.4e-6
+let settle_final_to = 206.4e-6
+.include measure/settle.inc
+let settle_anod_us = settle_time * 1e6
+
 let settle_us = settle_cath_us
 if settle_anod_us > settle_cath_us
   let settle_us = settle_anod_us
 end
 
 * largest output current, both phases
-meas tran imax max i(vout) from=2u to=23u
-meas tran imin min i(vout) from=2u to=23u
-let peak_ua = abs(imax) * 1e6
-if abs(imin) > abs(imax)
-  let peak_ua = abs(imin) * 1e6
-end
+let peak_signal = i(vout)
+let peak_from = 2e-6
+let peak_to = 206.4e-6
+.include measure/peak.inc
+let peak_ua = peak_magnitude * 1e6
 print settle_cath_us settle_anod_us settle_us peak_ua
 .endc
 .end

@@ -399,7 +399,7 @@ worst extracted figure.
      - 10.08 nA
      -
      - fast, draw 1
-   * - Largest current with a phase requested together with ``en`` (own row ``wake_peak``)
+   * - Largest current over the wake bench, at ``en`` falling with ``cath`` (own row ``wake_peak``)
      - at most 125 uA
      - 118.2 uA
      - 121.7 uA

@@ -67,6 +67,23 @@ test_error trim.negative        {trim::code_from_file [case trim_negative.txt]} 
 test_error trim.zero            {trim::code_from_file [case trim_zero.txt]}            "*:1: i_cathodic must be a positive*"
 test_error trim.proc.zero       {trim::code 100e-6 0}                                  "*positive numbers*"
 
+# Trimmed charge
+# Code 12 moves the anodic charge by 1.03 and code 4 by 0.97 against code 8.
+# 0.15 % off, the wrong way or with the pair swapped is refused.
+test_near  trim.verify.code12    {trim::verify 9.7e-9 9.991e-9 12}             0.0   1e-9
+test_near  trim.verify.code4     {trim::verify 9.7e-9 9.409e-9 4}              0.0   1e-9
+test_near  trim.verify.code8     {trim::verify 9.7e-9 9.7e-9 8}                0.0   1e-12
+test_near  trim.verify.within    {trim::verify 9.7e-9 [expr {9.991e-9 * 1.0009}] 12} 0.09 1e-6
+test_error trim.verify.off       {trim::verify 9.7e-9 [expr {9.991e-9 * 1.0015}] 12} "*0.150 % off the map's 1.03000*"
+test_error trim.verify.below     {trim::verify 9.7e-9 [expr {9.991e-9 * 0.9985}] 12} "*0.150 % off the map's*"
+test_error trim.verify.unmoved   {trim::verify 9.7e-9 9.7e-9 12}               "*moved by 1.00000 at trim code 12*"
+test_error trim.verify.swapped   {trim::verify 9.991e-9 9.7e-9 12}             "*off the map's 1.03000*"
+test_error trim.verify.missing   {trim::verify 9.7e-9 {} 12}                   "*must be positive numbers*"
+test_error trim.verify.garbled   {trim::verify 9.7e-9 9.9x-9 12}               "*must be positive numbers*"
+test_error trim.verify.zero      {trim::verify 0 9.991e-9 12}                  "*must be positive numbers*"
+test_error trim.verify.no_code   {trim::verify 9.7e-9 9.991e-9 {}}             "*integer from 0 to 15*"
+test_error trim.verify.range     {trim::verify 9.7e-9 9.991e-9 16}             "*integer from 0 to 15*"
+
 # Command line
 test trim.command.code {command [case trim_cathodic_larger.txt]} {0 12 {}}
 test trim.command.refusal {

@@ -99,6 +99,35 @@ proc trim::code {cathodic anodic} {
     return [expr {min(max($nearest, $code_first), $code_last)}]
 }
 
+# Trimmed charge
+# A trim code that reached the mirror moves the anodic charge by the map's
+# ratio of that code to code 8. Returns the deviation in percent, and
+# refuses one above the tolerance.
+proc trim::verify {untrimmed trimmed code {tolerance_pct 0.1}} {
+    variable code_first
+    variable code_last
+    variable code_measured
+
+    foreach value [list $untrimmed $trimmed] {
+        if {![is_number $value] || $value <= 0} {
+            error "anodic charges must be positive numbers: '$untrimmed' '$trimmed'"
+        }
+    }
+    if {![string is integer -strict $code] || $code < $code_first || $code > $code_last} {
+        error "trim code must be an integer from $code_first to $code_last: '$code'"
+    }
+
+    set expected [expr {[ratio $code] / [ratio $code_measured]}]
+    set moved [expr {double($trimmed) / $untrimmed}]
+    set deviation [expr {abs($moved / $expected - 1.0) * 100.0}]
+    if {$deviation > $tolerance_pct} {
+        error "anodic charge moved by [format %.5f $moved] at trim code $code,\
+            [format %.3f $deviation] % off the map's [format %.5f $expected]\
+            (at most $tolerance_pct %)"
+    }
+    return $deviation
+}
+
 proc trim::code_from_file {path} {
     set currents [read_currents $path]
     return [code [dict get $currents i_cathodic] [dict get $currents i_anodic]]

@@ -118,7 +118,7 @@ These commands cover the project:
 |---|---|
 | `make proof` | runs the whole channel (bias, stage and the sequencer RTL through d_cosim and Verilator) at the typical corner and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, whole |
-| `make unit` | runs the Tcl tests of the trim procedure and the bench measurements, and the Python tests of the plots' run readers, alone |
+| `make unit` | runs the Tcl tests of the trim procedure and the bench measurements, the decks' shared measurements on unit decks of known waveforms, and the Python tests of the plots' run readers, alone |
 | `make layout` | builds the core's GDS from `layout/opastim_core.tcl` into `build/layout/` |
 | `make crossings` | runs the core's and the stage's shortest benches at the range crossings |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into `build/flow/` |
@@ -149,12 +149,12 @@ and prints the trim code:
 |---|---|
 | `circuits/` | one subcircuit a file (the core's DAC, mirror and switches have files of their own) |
 | `rtl/` | `opastim_seq.sv`, the phase sequencer |
-| `benches/` | ngspice decks, the command benches (trim, model DNL and agreement, logic, reset, flow) and their scripts, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches |
+| `benches/` | ngspice decks and their shared measurements (`benches/measure/`), the command benches (trim, model DNL and agreement, logic, reset, flow) and their scripts, the d_cosim wrapper and its glue, the sequencer's Icarus testbenches |
 | `flow/` | the sequencer's OpenROAD configuration, constraints, repair after the clock tree and flow script |
 | `layout/` | the Magic Tcl script that draws `opastim_core` |
 | `trim/` | the production trim procedure |
 | `model/` | the Verilog-A model of the channel for OpenVAF |
 | `signoff/` | the sign-off configurations (channel, drawn core), the locked limits copy and the pending list |
-| `tests/` | Tcl and Python tests, their cases and the planted faults |
+| `tests/` | Tcl and Python tests, their cases, the unit decks and the planted faults |
 | `doc/` | the datasheet with its PNGs, the design review table, the design failure notes, the layout picture and its script |
 | `doc/plots/` | the scripts that draw the datasheet's PNGs and their run readers |
