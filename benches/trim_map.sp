@@ -59,8 +59,10 @@ run
 
 * average current over the last 1 us of each window
 let window_signal = i(vout)
-let window_from = vector(16) * 1.6e-6 + 8.6e-6
-let window_to = vector(16) * 1.6e-6 + 9.6e-6
+set window_bounds = ( "8.6u" "9.6u" "10.2u" "11.2u" "11.8u" "12.8u" "13.4u" "14.4u"
++ "15u" "16u" "16.6u" "17.6u" "18.2u" "19.2u" "19.8u" "20.8u" "21.4u" "22.4u"
++ "23u" "24u" "24.6u" "25.6u" "26.2u" "27.2u" "27.8u" "28.8u" "29.4u" "30.4u"
++ "31u" "32u" "32.6u" "33.6u" )
 .include measure/window.inc
 let current = window_mean
 

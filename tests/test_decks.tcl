@@ -143,6 +143,8 @@ test_error decks.change.zero           {deck_value change.sp zero zero_pct}  "*a
 test       decks.change.zero_figure    {deck_printed change.sp zero zero_pct} none
 test_error decks.window.outside        {deck_value change.sp outside outside_mean} "*lies outside the run*"
 test       decks.window.outside_figure {deck_printed change.sp outside outside_mean} none
+test_error decks.window.unpaired       {deck_value change.sp unpaired unpaired_mean} "*do not pair into windows*"
+test       decks.window.unpaired_figure {deck_printed change.sp unpaired unpaired_mean} none
 
 # Trim map
 # Code 0 off by +0.12 % on the first staircase, code 15 by -0.2 % on the

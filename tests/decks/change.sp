@@ -14,8 +14,7 @@ rlast  last  0 1k
 
 .control
 run
-let window_from = vector(3) * 2e-6 + 1e-6
-let window_to = vector(3) * 2e-6 + 1.8e-6
+set window_bounds = ( "1u" "1.8u" "3u" "3.8u" "5u" "5.8u" )
 
 echo "@@case first"
 let window_signal = v(first)
@@ -48,9 +47,15 @@ let zero_pct = change_worst_pct
 print zero_pct
 
 echo "@@case outside"
-let window_to[2] = 7e-6
+set window_bounds = ( "1u" "1.8u" "5u" "7u" )
 .include ../../benches/measure/window.inc
-let outside_mean = window_mean[2]
+let outside_mean = window_mean[1]
 print outside_mean
+
+echo "@@case unpaired"
+set window_bounds = ( "1u" "1.8u" "5u" )
+.include ../../benches/measure/window.inc
+let unpaired_mean = window_mean[0]
+print unpaired_mean
 .endc
 .end

@@ -26,8 +26,10 @@ rlast  last  0 1k
 .control
 run
 * last 1 us of each step
-let window_from = vector(16) * 1.6e-6 + 2.2e-6
-let window_to = vector(16) * 1.6e-6 + 3.2e-6
+set window_bounds = ( "2.2u" "3.2u" "3.8u" "4.8u" "5.4u" "6.4u" "7u" "8u"
++ "8.6u" "9.6u" "10.2u" "11.2u" "11.8u" "12.8u" "13.4u" "14.4u" "15u" "16u"
++ "16.6u" "17.6u" "18.2u" "19.2u" "19.8u" "20.8u" "21.4u" "22.4u" "23u" "24u"
++ "24.6u" "25.6u" "26.2u" "27.2u" )
 
 echo "@@case first"
 let window_signal = v(first)
