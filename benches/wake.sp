@@ -40,12 +40,12 @@ vret vret 0 {vdd/2}
 vout out vret 0
 
 * The edges need fine steps: with a 5 ns maximum step the DAC's turn-on
-* transient read 6 % high. The truncation-error tolerance is tightened
-* instead (trtol=1 against 7), so the steps shrink at the edges alone and
-* the flat phases run at 50 ns. Against 2 ns steps throughout, the peak
-* moved by 0.02 % at typical.
-.options trtol=1
-.tran 1n 206.4u 0 50n
+* transient read 6 % high. Tighter truncation and Newton tolerances
+* (trtol=1, reltol=1e-4) shrink the steps at the edges alone, so the flat
+* phases run at 100 ns. At slow the wake transient's peak read 0.07 % below
+* a run with 0.25 ns steps, and 0.04 % below with 2 ns steps throughout.
+.options trtol=1 reltol=1e-4
+.tran 1n 206.4u 0 100n
 .save i(vout)
 
 .control
