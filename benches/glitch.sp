@@ -56,19 +56,21 @@ relec probe electrode 4k
 celec electrode vret 25n
 
 .csparam half = {vccd / 2}
+.csparam halfvdd = {vdd / 2}
 
 * The edges set their own steps: 20, 100 and 250 ns at most gave the same
 * edge currents within 0.2 %.
 .tran 5n 216u 0 250n
-.save i(vprobe) v(cath) v(anod)
+.save i(vprobe) v(cath) v(anod) v(en) v(out)
++ v(xstage.cmain) v(xstage.amain) v(xstage.xcore.xn) v(xstage.xcore.xp)
 
 .control
 run
 
-* phase edges at the sequencer's outputs, after the supply ramp
+* phase and en edges at the sequencer's outputs, after the supply ramp
 let crossing_level = half
 let crossing_after = 1e-6
-let edge_peak_times = -1 * unitvec(4)
+let edge_peak_times = -1 * unitvec(6)
 set crossing_signal = "v(cath)"
 set crossing_edge = rise
 .include measure/crossing.inc
@@ -83,6 +85,13 @@ let edge_peak_times[2] = crossing_time
 set crossing_edge = fall
 .include measure/crossing.inc
 let edge_peak_times[3] = crossing_time
+set crossing_signal = "v(en)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[4] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[5] = crossing_time
 
 * largest magnitude within 1 us of each edge
 let edge_peak_signal = i(vprobe)
@@ -97,6 +106,30 @@ let charge_to = 216e-6
 .include measure/charge.inc
 let amplitude1_pct = charge_share_pct
 let charge_small_pc = charge_cathodic * 1e12
-print glitch_ua charge_small_pc amplitude1_pct
+
+* Equalisation: the voltage across each main switch as its true gate
+* rises through vdd/2, xn or xp against out.
+let crossing_level = halfvdd
+let across_time = -1
+set crossing_signal = "v(xstage.cmain)"
+set crossing_edge = rise
+.include measure/crossing.inc
+if crossing_ok
+  let across_time = crossing_time
+end
+let across_signal = v(xstage.xcore.xn) - v(out)
+.include measure/across.inc
+let equalise_cath_mv = across_magnitude * 1e3
+let across_time = -1
+set crossing_signal = "v(xstage.amain)"
+.include measure/crossing.inc
+if crossing_ok
+  let across_time = crossing_time
+end
+let across_signal = v(xstage.xcore.xp) - v(out)
+.include measure/across.inc
+let equalise_anod_mv = across_magnitude * 1e3
+let equalise_mv = max(equalise_cath_mv, equalise_anod_mv)
+print glitch_ua charge_small_pc amplitude1_pct equalise_mv
 .endc
 .end

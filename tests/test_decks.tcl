@@ -154,3 +154,13 @@ test_near  decks.map.first        {deck_value map.sp first first_pct} 0.12  1e-6
 test_near  decks.map.last         {deck_value map.sp last last_pct}   0.2   1e-6
 test_error decks.map.short        {deck_value map.sp short short_pct} "*15 currents where 16*"
 test       decks.map.short_figure {deck_printed map.sp short short_pct} none
+
+# Voltage across a switch as its gate rises
+# 300 mV first against 50 mV, and 400 mV last against 200 mV; a gate that
+# never rises leaves no time.
+test_near  decks.across.first        {deck_value across.sp first worst_mv} 300.0 1e-3
+test_near  decks.across.first_other  {deck_value across.sp first other_mv}  50.0 1e-3
+test_near  decks.across.last         {deck_value across.sp last worst_mv}  400.0 1e-3
+test_near  decks.across.last_first   {deck_value across.sp last first_mv}  200.0 1e-3
+test_error decks.across.never        {deck_value across.sp never never_mv} "*v(stay) does not rise through*"
+test       decks.across.never_figure {deck_printed across.sp never never_mv} none
