@@ -376,3 +376,20 @@ fault ``short_without_interlock`` reads -196 ns at slow (commit a2f1302).
 The loss now comes at 8 us of a 16 us run. Note that ngspice's ``max()``
 of two vectors returns a scalar, so the power-up bench takes its running
 maximum point by point.
+
+28. Anodic phase long outside cathodic-first order
+==================================================
+
+With the modes built, one pulse at code 31 and 1 cycle left 7.66 % of its
+phase charge in anodic-first order at typical (7.05 % fast, 8.29 % slow),
+the same with no gap and with a gap of 31 cycles, against 0.33 % in
+cathodic-first order (``signoff sim`` of ``anodic_first`` at the three
+corners, commit d633f34). A cathodic-first pulse with a gap of 31 cycles
+gave 7.53 % at typical. Every anodic phase that does not follow a
+cathodic phase directly carries about 22 pC, some 220 ns of full current,
+too much. The anodic weak switch waits for the cathodic path to be seen
+open, which after a cathodic phase takes until the DAC is seen off, and
+the equalisation delays were set on that case alone.
+
+Fix: open. The rows ``balance_anodic_gap0`` and ``balance_anodic_gap31``
+stand in ``signoff/pending``.
