@@ -58,8 +58,10 @@ vprobe out probe 0
 relec probe electrode 4k
 celec electrode vret 25n
 
+.csparam half = {vccd / 2}
+
 .tran 20n 440u 0 100n
-.save i(vprobe) v(out) v(vret)
+.save i(vprobe) v(out) v(vret) v(cath) v(anod)
 
 .control
 run
@@ -76,6 +78,42 @@ let peak_to = 440e-6
 .include measure/peak.inc
 let peak_ua = peak_magnitude * 1e6
 print phase_charge_nc residual_pct peak_ua
+
+* Overshoot: the largest current within 1 us of each phase edge of the
+* first pulse against its phase's flat current, the mean from 18 us after
+* the phase starts to 12 us before it ends.
+let crossing_level = half
+let crossing_after = 1e-6
+let edge_peak_times = -1 * unitvec(4)
+set crossing_signal = "v(cath)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[0] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[1] = crossing_time
+set crossing_signal = "v(anod)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[2] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[3] = crossing_time
+let edge_peak_signal = i(vprobe)
+let edge_peak_width = 1e-6
+.include measure/edge_peak.inc
+let window_signal = abs(i(vprobe))
+set window_bounds = ( "30u" "100u" "130u" "200u" )
+.include measure/window.inc
+let change_values = edge_peaks
+let change_references = vector(4)
+let change_references[0] = window_mean[0]
+let change_references[1] = window_mean[0]
+let change_references[2] = window_mean[1]
+let change_references[3] = window_mean[1]
+.include measure/change.inc
+let overshoot_pct = change_worst_pct
+print overshoot_pct
 
 * waveforms for the datasheet
 let vout_ret = v(out) - v(vret)

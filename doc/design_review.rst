@@ -345,3 +345,189 @@ Every figure meets its row's limit (83 to 115 uA and 0.99 to 1.01 for the
 core, 2 us and 125 uA for ``wake``), so no case was added as a row. The
 bias, the shifters and the driver were run at the same crossings with the
 first cut. The other benches were not run at the crossings.
+
+4. Findings on the drawn core, the model and the logic
+=======================================================
+
+The third review read the landed design and ran it, and then read the plan
+for modes, the drawn stage and the tile. Rows 27 to 42 come from the first
+reading, rows 43 to 47 from the plan. Figures name the ``signoff sim`` run
+that made them, one bench at the named corners on the extracted core,
+unless the row says otherwise. A row whose fix is not built says so, and
+its figure stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 27
+     - Steering opened as soon as ``en`` fell while the filtered bit lines
+       still held the DAC on, and closed in about 1 ns at the next ``en``
+       onto the clamped mirror gate: 13.8 uA at ``en`` rising (typical).
+     - major
+     - Not built. The first attempt (failure note 25) moved the DAC and
+       the trim map and was dropped. The edge-glitch windows now include
+       ``en`` rising and falling, where the spike is under the 20 uA row.
+     - ``glitch`` and ``glitch_anodic`` benches, row ``edge_glitch`` and
+       ``edge_glitch_anodic`` at every corner; the steering repair is
+       listed in ``signoff/pending``.
+   * - 28
+     - ``xp`` (and ``xn``) float through sleep; after a long sleep the
+       anodic start reached 23.2 uA at fast.
+     - major
+     - Not built; listed in ``signoff/pending``. ``xn`` and ``xp`` are now
+       labelled in the core's layout, so a bench can set them.
+     - Pending: ``glitch`` from the long-sleep state.
+   * - 29
+     - ``order`` measured edges from the supply ramp.
+     - major
+     - Every edge measurement of ``order`` is windowed after the supply
+       ramp, through the shared include ``measure/crossing.inc``.
+     - ``order`` at the three corners (bench branch, commit ae77f8c):
+       ``eq_cath`` 348.1 ns typical and 406.3 ns slow where it had read
+       4052 ns and 5.4 ns from the ramp, ``gap_dacon`` 5.67 ns slow where it
+       had read 4093 ns; the other 23 figures unchanged, and every figure
+       recomputed from the saved waveforms at slow within 0.001 ns.
+   * - 30
+     - During a 1 us supply ramp the driver's outputs followed ``vdd``
+       before its logic settled, and both cathodic switches closed
+       briefly (0.2 pC at slow).
+     - minor
+     - The logic-supply detector holds ``en`` and the phases low while
+       ``vccd`` is absent, and requests shorting. The power-up arm that
+       holds the switch gates open from the start of the ramp is not
+       built.
+     - ``powerup_ramp`` bench: own row ``powerup_charge`` (charge from
+       t = 0 over a 1 us and a 1 ms ramp, at most 1 pC) and the stretch
+       row ``powerup_gate_drive``, 0.94 V at typical (commit 09747ce), over
+       the devices' threshold; the arm is listed in ``signoff/pending``.
+   * - 31
+     - ``edge_glitch`` caught ``main_with_weak`` at fast only.
+     - major
+     - Own row ``equalisation``: the voltage across each main switch as
+       it closes, ``xn`` and ``xp`` against ``out``, at every corner. The
+       fault ``main_with_weak`` is aimed at it.
+     - ``glitch`` at the three corners (commit bef18f6): 8.27 mV typical,
+       8.18 mV slow, 9.20 mV fast against 50 mV. With ``main_with_weak``
+       it reads 427 mV at typical (a copy of the bench at commit 262e914)
+       and 435 mV at slow (commit bef18f6).
+   * - 32
+     - ``charge_balance`` passed without the trim.
+     - major
+     - The trim bench fails unless the trimmed pulse's anodic charge
+       moved by the map's ratio of the chosen code to code 8, within
+       0.1 % (``trim::verify``).
+     - ``trim`` at every corner and draw; at typical over 10 draws the
+       largest error was 0.040 % (draw 7, code 7, commit ae77f8c).
+       ``tests/test_trim.tcl``.
+   * - 33
+     - The decks' own measurements had no tests.
+     - major
+     - The measurements that pick a worst, a window or a time live once
+       in ``benches/measure/`` and are shared by the benches and unit
+       decks of known waveforms, with the worst first and last and an
+       event that never comes, which must fail. The benches' figures at
+       typical were unchanged in every printed digit.
+     - ``make unit`` (``tests/test_decks.tcl``).
+   * - 34
+     - ``wake_settling`` took the final current too early, and
+       ``wake_peak`` was set by ``en`` falling.
+     - minor
+     - The final current is the mean of the last 5 us of a 31-cycle
+       phase, and the ``wake_peak`` row names its event, ``en`` falling
+       with ``cath``.
+     - ``wake`` at the three corners (commit d0b1228): settling 0.878 us
+       typical, 1.031 us slow, 0.731 us fast; peak 121.6 uA at fast.
+   * - 35
+     - Both phase starts overshoot 7 to 9 % of the flat current.
+     - major
+     - Not built; listed in ``signoff/pending`` with today's figures (the
+       first attempt, failure note 25, was dropped).
+     - Pending row ``edge_overshoot``.
+   * - 36
+     - The schematic blocks carried no estimated wire loads.
+     - minor
+     - ``opastim_stage.sp`` puts 5 to 20 fF on each net between blocks
+       (about 0.1 fF/um over 50 to 200 um). ``dacoff_margin`` read 25.4 ns
+       at slow with them (commit 13159f8).
+     - Every row at every corner.
+   * - 37
+     - The trim step is 0.93 % at code 1 against 0.75 % at code 31.
+     - minor
+     - The datasheet's trim section states it.
+     - Stretch row ``trimmed_amplitude1``.
+   * - 38
+     - A supply dip was never tried.
+     - major
+     - The ``startup`` bench dips ``vdd`` to 2.0 V for 10 us once the
+       bias has settled. In that dip the bias core's current fell to
+       61.6 % at slow and the bias did not stop, so the start-up did not
+       have to re-arm.
+     - Own row ``bias_dip`` (back within 2 % of its final current within
+       20 us of the dip's end): 0.111 us typical, 0.101 us slow, 0.066 us
+       fast (commit ae77f8c).
+   * - 39
+     - The datasheet called every part of the layout symmetric.
+     - minor
+     - The datasheet's layout section states what is and is not
+       symmetric.
+     - Read.
+   * - 40
+     - Stale ``vpco`` sizes and a leftover ``=======`` line in the failure
+       notes.
+     - minor
+     - Corrected.
+     - Read.
+   * - 41
+     - The results were typed by hand and had drifted.
+     - major
+     - ``doc/results.py`` writes the datasheet's results tables and the
+       README's short table from a sign-off run's ``spec/values.csv``,
+       naming the run.
+     - ``make datasheet`` in ``.ci/run``; ``tests/test_results.py``.
+   * - 42
+     - The core is 0.193 mm2 and mostly empty.
+     - major
+     - Later: the compact stage is the next step of the plan.
+     - Later.
+   * - 43
+     - In anodic-first order or with a gap the anodic current ends on
+       the cascode release alone.
+     - major
+     - ANODIC43
+     - ``anodic_first`` bench, own rows ``balance_anodic_gap0`` and
+       ``balance_anodic_gap31`` at every corner.
+   * - 44
+     - Without shorting, a first Short from the compliance edge would
+       drive 200 uA.
+     - major
+     - The shorting path has a generic poly resistor of 1 x 80 um in
+       series with its transmission gate.
+     - ``shorting`` bench: own rows ``shorting_onset`` (101 to 116 uA)
+       and ``shorting_resistance_high`` and ``_low`` (3.78 to 4.92 kOhm),
+       three corners, commit 09747ce.
+   * - 45
+     - A loss of ``vccd`` during a phase left the DAC running.
+     - critical
+     - ``opastim_vccdsense`` in the ``vdd`` domain forces ``en`` and the
+       phases low under about 1 V and requests shorting; the sequencer
+       leaves reset into Short when ``short_en`` is high.
+     - ``vccd_loss`` bench: own rows ``vccd_loss_stop`` (0.17 to 0.35 us)
+       and ``shorting_interlock``, stretch row ``vccd_loss_charge`` (4.8 to
+       18.3 pC), three corners, commit a2f1302; ``logic`` and ``reset``
+       benches.
+   * - 46
+     - Neighbours on a shared bias can move a phase charge.
+     - major
+     - Later: the tile and the shared bias are the plan's third step.
+     - Later.
+   * - 47
+     - The core's cells alone fill the area budget.
+     - major
+     - Later, with the compact stage.
+     - Later.
