@@ -499,7 +499,9 @@ its figure stands in ``signoff/pending``.
      - In anodic-first order or with a gap the anodic current ends on
        the cascode release alone.
      - major
-     - ANODIC43
+     - Open. In anodic-first order and with a gap the one-cycle pulse
+       leaves 7 to 8 % (failure note 28); the two rows stand in
+       ``signoff/pending``.
      - ``anodic_first`` bench, own rows ``balance_anodic_gap0`` and
        ``balance_anodic_gap31`` at every corner.
    * - 44
