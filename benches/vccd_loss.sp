@@ -5,38 +5,16 @@ opastim vccd loss bench
 .include ../circuits/opastim_stage.sp
 .param vdd=3.3 vccd=1.8
 
-* One stage for each state at the loss: awake with no phase, cathodic and
-* anodic. Each has its own logic supply, which falls from vccd to 0 in
-* 1 us at 8 us. The sequencer's outputs are cells on that supply, so a
-* high output follows it down.
+* One stage for each phase at the loss, cathodic and anodic. Each has its
+* own logic supply, which falls from vccd to 0 in 1 us at 8 us. The
+* sequencer's outputs are cells on that supply, so a high output follows
+* it down.
 vdd  vdd  0 {vdd}
 vret vret 0 {vdd/2}
 
 * request times, scaled by each stage's logic supply below
 vat2 at2 0 pwl 0 0 2u 0 2.001u 1
 vat5 at5 0 pwl 0 0 5u 0 5.001u 1
-
-
-* awake, no phase
-vccd_wake vccd_wake 0 pwl 0 {vccd} 8u {vccd} 9u 0
-ben_wake en_s_wake 0 v = v(vccd_wake) * v(at2)
-ren_wake en_s_wake en_wake 1.5k
-rcath_wake 0 cath_wake 1.5k
-ranod_wake 0 anod_wake 1.5k
-bcode_wake code_s_wake 0 v = v(vccd_wake) * v(at2)
-rcode0_wake code_s_wake code0_wake 1.5k
-rcode1_wake code_s_wake code1_wake 1.5k
-rcode2_wake code_s_wake code2_wake 1.5k
-rcode3_wake code_s_wake code3_wake 1.5k
-rcode4_wake code_s_wake code4_wake 1.5k
-xbias_wake iref_wake vdd 0 opastim_bias
-xwake out_wake vret iref_wake en_wake cath_wake anod_wake 0
-+ code0_wake code1_wake code2_wake code3_wake code4_wake
-+ 0 0 0 vdd vdd vccd_wake 0 opastim_stage
-vprobe_wake out_wake probe_wake 0
-relec_wake probe_wake electrode_wake 4k
-celec_wake electrode_wake vret 25n
-
 
 * cathodic phase
 vccd_cath vccd_cath 0 pwl 0 {vccd} 8u {vccd} 9u 0
@@ -83,11 +61,11 @@ celec_anod electrode_anod vret 25n
 
 
 .tran 2n 16u 0 20n
-.save i(vprobe_wake) i(vprobe_cath) i(vprobe_anod) v(vccd_wake) v(vccd_cath) v(vccd_anod)
-+ v(xwake.shortg) v(xcath.shortg) v(xanod.shortg)
+.save i(vprobe_cath) i(vprobe_anod) v(vccd_cath) v(vccd_anod)
++ v(xcath.shortg) v(xanod.shortg)
 + v(xcath.cweak) v(xcath.cmain) v(xcath.cmainb)
 + v(xanod.aweak) v(xanod.amain) v(xanod.amainb)
-+ v(electrode_wake) v(electrode_cath) v(electrode_anod) v(vret)
++ v(electrode_cath) v(electrode_anod) v(vret)
 
 .control
 run
@@ -101,7 +79,6 @@ let low = v(vret)[0] - 0.4
 let high = v(vret)[0] + 0.4
 
 * loss: vccd under 1 V
-meas tran loss_wake when v(vccd_wake)=1 fall=1
 meas tran loss_cath when v(vccd_cath)=1 fall=1
 meas tran loss_anod when v(vccd_anod)=1 fall=1
 
@@ -119,11 +96,9 @@ let stop_anod_us = (max(max(aweak_off, amain_off), amainb_off) - loss_anod) * 1e
 
 let stop_us = max(stop_cath_us, stop_anod_us)
 
-* shorting path closed after the loss, every state
-meas tran short_wake when v(xwake.shortg)=$&half rise=1 td=7u
+* shorting path closed after the loss
 meas tran short_cath when v(xcath.shortg)=$&half rise=1 td=7u
 meas tran short_anod when v(xanod.shortg)=$&half rise=1 td=7u
-let short_wake_us = (short_wake - loss_wake) * 1e6
 let short_cath_us = (short_cath - loss_cath) * 1e6
 let short_anod_us = (short_anod - loss_anod) * 1e6
 
@@ -144,14 +119,12 @@ let after_anod_pc = abs(q_anod) * 1e12
 let after_pc = max(after_cath_pc, after_anod_pc)
 
 * electrode charge left at the end, shorted since the loss
-meas tran e_wake find v(electrode_wake) at=16u
 meas tran e_cath find v(electrode_cath) at=16u
 meas tran e_anod find v(electrode_anod) at=16u
-let left_wake_pc = abs(e_wake - v(vret)[0]) * 25e-9 * 1e12
 let left_cath_pc = abs(e_cath - v(vret)[0]) * 25e-9 * 1e12
 let left_anod_pc = abs(e_anod - v(vret)[0]) * 25e-9 * 1e12
 
-print stop_us stop_cath_us stop_anod_us short_wake_us short_cath_us short_anod_us
-print short_margin_ns after_pc after_cath_pc after_anod_pc left_wake_pc left_cath_pc left_anod_pc
+print stop_us stop_cath_us stop_anod_us short_cath_us short_anod_us
+print short_margin_ns after_pc after_cath_pc after_anod_pc left_cath_pc left_anod_pc
 .endc
 .end

@@ -393,3 +393,20 @@ the equalisation delays were set on that case alone.
 
 Fix: open. The rows ``balance_anodic_gap0`` and ``balance_anodic_gap31``
 stand in ``signoff/pending``.
+
+29. Trim map at its limit under new draws
+=========================================
+
+The first ``.ci/run`` with the shorting path and the supply-loss detector
+read ``trim_map`` at 0.182 % at slow against its 0.15 % limit (3 sigma of
+10 draws; commit 1368542), where the sign-off before read 0.145 %. The
+nominal map error at slow did not move: 0.0633 % against 0.0630 % before
+the change (``signoff sim`` of ``trim_map`` at slow without draws, commits
+cb6a671 and 3fd4d3f). The draws use fixed seeds in netlist order, so the
+devices added ahead of the mirror give every mirror device other draws,
+and a 3-sigma estimate from 10 draws moves by about 25 % from one set of
+draws to another. No single draw exceeded 0.137 %.
+
+Fix: none yet. The row sits at its limit with this mirror. It stands in
+``signoff/pending`` with its figure until the trim stacks match better,
+which the compact core of the next step can give with larger units.
