@@ -414,8 +414,8 @@ its figure stands in ``signoff/pending``.
        fault ``main_with_weak`` is aimed at it.
      - ``glitch`` at the three corners (commit bef18f6): 8.27 mV typical,
        8.18 mV slow, 9.20 mV fast against 50 mV. With ``main_with_weak``
-       it reads 427 mV at typical (a copy of the bench at commit 262e914)
-       and 435 mV at slow (commit bef18f6).
+       it reads 429 to 518 mV at every corner (fault runs of ``.ci/run``
+       on a clean clone at commit 1368542).
    * - 32
      - ``charge_balance`` passed without the trim.
      - major

@@ -78,17 +78,17 @@ bias and the cascode bias, which are not drawn. Both stand in
 figures.
 
 Each planted fault is a patch that the sign-off applies to a copy of the
-project, and it must fail the row it aims at. The figures are from the
-sign-off run at commit 383eb8a, except where the table says otherwise.
+project, and it must fail the row it aims at at every corner. The figures
+are from the fault runs of `.ci/run` on a clean clone at commit 1368542.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `no_startup` | the bias's start-up device removed | `bias_startup`, 1000 us (the bench's figure for a bias that never starts) at every corner |
-| `main_with_weak` | each main switch closing with its weak switch | `edge_glitch` at fast only, 25.2 uA against 20 uA; at typical (15.4 uA) and slow (11.4 uA) it stays under the limit (design review of the architecture, finding 31) |
-| `release_with_weak` | the anodic cascode released with the weak switch | `duration1_peak`, 200 to 253 uA at every corner |
-| `dac_bit4_unit_dummy` | one bit-4 unit drawn as a dummy and dropped from the schematic alike | `dnl_nominal`, 0.997 to 0.999 LSB at every corner |
-| `short_anodic` | the sequencer's anodic phase one cycle short | `sequencer_bench`, 8075 failed checks |
-| `short_without_interlock` | the shorting switch closing on the request alone, without waiting for both output paths to be seen open | `shorting_interlock` of the `vccd_loss` bench, not yet in a sign-off run |
+| `main_with_weak` | each main switch closing with its weak switch | `equalisation`, 429 to 518 mV against 50 mV at every corner (`edge_glitch` had caught it at fast only) |
+| `release_with_weak` | the anodic cascode released with the weak switch | `duration1_peak`, 193 to 245 uA at every corner |
+| `dac_bit4_unit_dummy` | one bit-4 unit drawn as a dummy and dropped from the schematic alike | `dnl_nominal`, 0.997 to 1.000 LSB at every corner |
+| `short_anodic` | the sequencer's second phase one cycle short when there is no gap | `sequencer_bench`, 10081 failed checks |
+| `short_without_interlock` | the shorting switch closing on the request alone, without waiting for both output paths to be seen open | `shorting_interlock` of the `vccd_loss` bench, -196 to -166 ns at every corner |
 | `dac_unit_wrong_bit` (core) | a DAC unit wired to the wrong bit line in the layout | LVS of `opastim_core` |
 
 The design failures met so far, with their causes and fixes, are in
