@@ -467,29 +467,37 @@ only).
 8. Open items
 =============
 
-These items of the design review and of the sign-off stay open. None of
-them breaks a row of the specification.
+These items of the design review and of the sign-off stay open, each with
+a row in ``signoff/pending``. None of them breaks a row of the
+specification.
 
+- In anodic-first order, and in either order with a gap, a one-cycle
+  pulse at code 31 leaves 7 to 8 % of its phase charge, against 0.3 to
+  0.4 % in cathodic-first order without a gap. An anodic phase that does
+  not follow a cathodic phase starts about 220 ns earlier against its clock
+  edge. Pulses of 31 cycles leave about 0.25 % in these modes.
+- The trim map's 3-sigma error over 10 draws is 0.182 % at slow against
+  the 0.15 % row. No single draw exceeds 0.137 %, and the nominal error is
+  0.063 %.
+- The phase starts overshoot the flat current by 6 to 9 % at code 31,
+  against the 3 % row of the plan, inside the 125 uA edge limit.
+- ``xn`` and ``xp`` float through sleep, so the first edge after a long
+  sleep can exceed the edge-glitch row at fast. Steering still moves at
+  the ``en`` edges, where the glitch bench reads 12 to 13.5 uA.
+- During the supply ramp the output switches' gates can see about 0.9 V
+  of drive before the logic settles, although the charge into the
+  electrode stays under 0.25 pC.
 - The drawn core's own configuration holds its two rows (the code-31 sink
   current and the mirror ratio at trim code 8) open, because its bench
   drives the core through the bias and the cascode bias, which stay
-  schematics. Both are met with the extracted core and stand in the
-  pending list.
+  schematics. Both are met with the extracted core.
 - The anodic output resistance at code 31 is 6.6 to 8.3 MOhm (``agreement``
   block runs at the three corners), against the 25 MOhm a side that the
   balance budget assumed. The cathodic side has 25 to 30 MOhm. The
-  compliance row was met with 0.16 % in the sign-off run at commit
-  383eb8a, but the compliance share of the balance budget is nearer 0.1 %
-  than the 0.05 % assumed.
-- At the start of each pulse, when ``en`` rises and before the cathodic
-  phase, the output carries a spike of 13.8 uA at typical (``channel``
-  bench, design review of the architecture, finding 27). No row covers a
-  current outside the phase edges.
-- The thinnest margins on the extracted core are the edge peak and the
-  wake peak at the fast corner and the trim map at the slow corner (see
-  section 5).
+  compliance share of the balance budget is nearer 0.1 % than the 0.05 %
+  assumed.
 - The record of 1000 pulses (section 4.4) is a run of the model, not of
-  the transistors. Trim quantisation alone leaves up to 36 pC a pulse.
+  the transistors.
 - The range crossings (slow at 70 C, fast at 3.3 V, typical with high and
   low passives) were run for the core and the wake bench only.
 - The sequencer's flow extracts one SPEF with its nominal rules for both
