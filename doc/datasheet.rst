@@ -475,12 +475,14 @@ specification.
   pulse at code 31 leaves 7 to 8 % of its phase charge, against 0.3 to
   0.4 % in cathodic-first order without a gap. An anodic phase that does
   not follow a cathodic phase starts about 220 ns earlier against its clock
-  edge. Pulses of 31 cycles leave about 0.25 % in these modes.
+  edge.
 - The trim map's 3-sigma error over 10 draws is 0.182 % at slow against
   the 0.15 % row. No single draw exceeds 0.137 %, and the nominal error is
   0.063 %.
-- The phase starts overshoot the flat current by 6 to 9 % at code 31,
-  against the 3 % row of the plan, inside the 125 uA edge limit.
+- The phase starts overshoot the flat current at code 31 by 6.5 % at
+  typical (``channel`` bench) and 7 to 9 % over the corners in the design
+  review's reading, against the 3 % row of the plan, inside the 125 uA
+  edge limit.
 - ``xn`` and ``xp`` float through sleep, so the first edge after a long
   sleep can exceed the edge-glitch row at fast. Steering still moves at
   the ``en`` edges, where the glitch bench reads 12 to 13.5 uA.
