@@ -486,9 +486,9 @@ specification.
 - ``xn`` and ``xp`` float through sleep, so the first edge after a long
   sleep can exceed the edge-glitch row at fast. Steering still moves at
   the ``en`` edges, where the glitch bench reads 12 to 13.5 uA.
-- During the supply ramp the output switches' gates can see about 0.9 V
+- During the supply ramp the output switches' gates see 0.85 to 1.02 V
   of drive before the logic settles, although the charge into the
-  electrode stays under 0.25 pC.
+  electrode stays under 0.3 pC.
 - The drawn core's own configuration holds its two rows (the code-31 sink
   current and the mirror ratio at trim code 8) open, because its bench
   drives the core through the bias and the cascode bias, which stay
