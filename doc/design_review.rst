@@ -499,11 +499,13 @@ its figure stands in ``signoff/pending``.
      - In anodic-first order or with a gap the anodic current ends on
        the cascode release alone.
      - major
-     - Open. In anodic-first order and with a gap the one-cycle pulse
-       leaves 7 to 8 % (failure note 28); the two rows stand in
-       ``signoff/pending``.
+     - Each main switch closes a fixed delay after its own phase request,
+       and ``en``, the DAC and the mirror's gate clamp are held in the
+       driver until ``amain`` is seen open, so every anodic phase ends on
+       the cascode release (failure note 28).
      - ``anodic_first`` bench, own rows ``balance_anodic_gap0`` and
-       ``balance_anodic_gap31`` at every corner.
+       ``balance_anodic_gap31`` at every corner: 0.065 to 0.360 % (commit
+       d2c3974), where the first cut read 7.1 to 8.3 %.
    * - 44
      - Without shorting, a first Short from the compliance edge would
        drive 200 uA.

@@ -391,8 +391,25 @@ too much. The anodic weak switch waits for the cathodic path to be seen
 open, which after a cathodic phase takes until the DAC is seen off, and
 the equalisation delays were set on that case alone.
 
-Fix: open. The rows ``balance_anodic_gap0`` and ``balance_anodic_gap31``
-stand in ``signoff/pending``.
+Probe copies of the bench at typical placed the 220 ns at the anodic
+start: after a cathodic phase the anodic current started 544 ns after its
+clock edge, after Wake or a Gap 351 ns after it. The cathodic phase
+started and ended alike in every order, and the anodic end moved by only
+4 ns (7.8 ns after the edge where ``en`` fell with ``anod``, 11.6 to
+12.0 ns on the cascode release alone).
+
+Fix: each main switch closes a fixed RC delay after its own phase request
+(726 um cathodic and 700 um anodic, on 22 x 22 um MIM), still only once
+its weak switch is closed. ``en`` is held in the driver until ``amain`` is
+seen open, and the DAC, steering and the mirror's gate clamp (a new driver
+output, ``mirroren``) wait for it, so every anodic phase ends on the
+cascode release. The anodic current then starts 559 ns after its edge in
+every order. A one-cycle pulse leaves 0.065 and 0.080 % at typical, 0.248
+and 0.249 % at slow and 0.324 and 0.360 % at fast (anodic-first, gap 0 and
+31), and ``balance_duration1`` reads 0.013 %, 0.290 % and 0.270 %
+(``signoff sim`` of ``anodic_first`` and ``balance`` at the three corners,
+commit d2c3974). ``wake_settling`` rose to 1.059 us at slow, because the
+anodic start from ``en`` now waits for its request delay.
 
 29. Trim map at its limit under new draws
 =========================================
