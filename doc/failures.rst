@@ -398,18 +398,22 @@ started and ended alike in every order, and the anodic end moved by only
 4 ns (7.8 ns after the edge where ``en`` fell with ``anod``, 11.6 to
 12.0 ns on the cascode release alone).
 
-Fix: each main switch closes a fixed RC delay after its own phase request
-(726 um cathodic and 700 um anodic, on 22 x 22 um MIM), still only once
-its weak switch is closed. ``en`` is held in the driver until ``amain`` is
-seen open, and the DAC, steering and the mirror's gate clamp (a new driver
-output, ``mirroren``) wait for it, so every anodic phase ends on the
-cascode release. The anodic current then starts 559 ns after its edge in
-every order. A one-cycle pulse leaves 0.065 and 0.080 % at typical, 0.248
-and 0.249 % at slow and 0.324 and 0.360 % at fast (anodic-first, gap 0 and
-31), and ``balance_duration1`` reads 0.013 %, 0.290 % and 0.270 %
-(``signoff sim`` of ``anodic_first`` and ``balance`` at the three corners,
-commit d2c3974). ``wake_settling`` rose to 1.059 us at slow, because the
-anodic start from ``en`` now waits for its request delay.
+First attempt: each main switch closed a fixed RC delay after its own
+phase request (726 um cathodic and 700 um anodic, on 22 x 22 um MIM),
+still only once its weak switch was closed, and ``en`` was held in the
+driver until ``amain`` was seen open, with the DAC, steering and the
+mirror's gate clamp waiting for it, so every anodic phase ended on the
+cascode release. A one-cycle pulse then left 0.065 to 0.360 % at the three
+corners in anodic-first order with gap 0 and 31, and ``balance_duration1``
+read 0.013 to 0.290 % (``signoff sim`` of ``anodic_first`` and ``balance``,
+nominal circuit, commit d2c3974). Its ``.ci/run`` on a clean clone failed
+(commit 6a215a2): at fast, mismatch draw 4 of ``trim_map`` sank 110.8 uA
+through the anodic request with no trim step in it, and draw 13 of the
+``dnl`` block run read an anodic current of -3.5 uA at code 1. The attempt
+was taken out again.
+
+Fix: open. The rows ``balance_anodic_gap0`` and ``balance_anodic_gap31``
+stand in ``signoff/pending``.
 
 29. Trim map at its limit under new draws
 =========================================
