@@ -9,7 +9,8 @@
 .subckt opastim_driver en cath anod code0 code1 code2 code3 code4 shortreq
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
 + short shortb
-+ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb vdd vss
++ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb mirroren
++ vdd vss
 
 * ===========================================================================
 * Phase requests
@@ -39,6 +40,15 @@ xcclosed    cmainlow cmainb  cclosed         vdd vss opastim_nor2 wn=2 wp=1
 xamainlow   amain            amainlow        vdd vss opastim_inv wn=0.5 wp=4
 xaclosed    amainlow amainb  aclosed         vdd vss opastim_nor2 wn=2 wp=1
 
+* enable held while the anodic path is not seen open
+* The anodic current always ends on the cascode release. The mirror clamp,
+* the DAC and the steering stay as they are until amain is seen open, also
+* when en falls with anod.
+xenb        en               enb             vdd vss opastim_inv
+xenheld     enb aopen        enheld          vdd vss opastim_nand2
+xmirrorenb  enheld           mirrorenb       vdd vss opastim_inv
+xmirroren   mirrorenb        mirroren        vdd vss opastim_inv
+
 * shorting path open, sensed as a main switch
 xshortbon   shortb           shortbon        vdd vss opastim_inv wn=0.5 wp=4
 xsopen      short shortbon   sopen           vdd vss opastim_nor2 wn=2 wp=1
@@ -61,7 +71,7 @@ xbitson     dacoff           bitson          vdd vss opastim_inv
 xdacaopenb  dacoff aopen     dacaopenb       vdd vss opastim_nand2
 xsteerholdb dacaopenb steer  steerholdb      vdd vss opastim_nand2
 xsteerkeep  cathodic steerholdb steerkeep    vdd vss opastim_nand2
-xsteerlogic en copen steerkeep steerlogic    vdd vss opastim_nand3
+xsteerlogic enheld copen steerkeep steerlogic vdd vss opastim_nand3
 xsteerdrive steerlogic       steerdrive      vdd vss opastim_inv
 xsteerb     steerdrive       steerb          vdd vss opastim_inv wn=2 wp=4
 xsteer      steerb           steer           vdd vss opastim_inv wn=2 wp=4
@@ -70,7 +80,9 @@ xsteer      steerb           steer           vdd vss opastim_inv wn=2 wp=4
 * Cathodic switches
 * ===========================================================================
 * Closed once steering and the anodic path are seen open, and held closed
-* until the DAC is seen off, also when en falls.
+* until the DAC is seen off, also when en falls. The main switch closes a
+* fixed delay after the phase request, so the start does not depend on what
+* came before.
 
 * weak
 xcweaksetb  cathodic steeropen aopen cweaksetb vdd vss opastim_nand3
@@ -82,17 +94,18 @@ xcweakon    cweaksetb cweakholdb cweakon     vdd vss opastim_nand2
 xcweakb     cweakon          cweakb          vdd vss opastim_slowinv length=40
 xcweak      cweakb           cweak           vdd vss opastim_slowinv length=40
 
-* equalisation delay, res_high_po as in the weak switch
-* 470 um and 22 x 22 um, about 340 ns typical. The anodic copy is 400 um.
-* The cathodic current ends on the bit filter's RC tail, about 20 ns of full
-* current longer than the anodic end, and rises faster than the anodic
-* cascode release, so the cathodic start is held back by the difference
-* and both phases of a one-cycle pulse carry the same charge.
-xcweakdelay cweak            cweakdelay      vdd vss opastim_delay length=470 side=22
+* request delay, 726 um and 22 x 22 um
+* cmain closes about 530 ns after the request at typical. The weak switch
+* closes well before, about 180 ns after the request, or 250 ns after an
+* anodic phase, whose end holds the DAC on until amain is seen open. The
+* cathodic current ends on the bit filter's RC tail, some 45 ns after the
+* cascode release ends the anodic current, so the cathodic start is held
+* back by about as much and both phases carry the same charge.
+xcathdelay  cathodic         cathdelay       vdd vss opastim_delay length=726 side=22
 
 * main
 xcweakset   cweaksetb        cweakset        vdd vss opastim_inv
-xcmainsetb  cweakset cweakdelay cmainsetb    vdd vss opastim_nand2
+xcmainsetb  cweakset cweak cathdelay cmainsetb vdd vss opastim_nand3
 xcmainholdb cmain bitson     cmainholdb      vdd vss opastim_nand2
 xcmainon    cmainsetb cmainholdb cmainon     vdd vss opastim_nand2 wn=4 wp=4
 xcmainoff   cmainon          cmainoff        vdd vss opastim_inv wn=2 wp=4
@@ -105,7 +118,8 @@ xcmainb     cmainon          cmainb          vdd vss opastim_slowinv length=80
 * Anodic switches and cascode release
 * ===========================================================================
 * Closed once steering is seen closed and the cathodic path open, and held
-* closed until arelheld falls, also when en falls.
+* closed until arelheld falls, also when en falls. As in the cathodic path,
+* the main switch closes a fixed delay after the request.
 
 * weak
 xaweaksetb  anodic steer copen aweaksetb     vdd vss opastim_nand3
@@ -114,13 +128,15 @@ xaweakon    aweaksetb aweakholdb aweakon     vdd vss opastim_nand2
 xaweakb     aweakon          aweakb          vdd vss opastim_slowinv length=40
 xaweak      aweakb           aweak           vdd vss opastim_slowinv length=40
 
-* equalisation delay, 400 um and 22 x 22 um: about 295 ns typical and
-* 345 ns slow
-xaweakdelay aweak            aweakdelay      vdd vss opastim_delay length=400 side=22
+* request delay, 700 um and 22 x 22 um
+* amain closes about 510 ns after the request at typical. After a cathodic
+* phase the weak switch closes about 200 ns after the request, once the DAC
+* is seen off and the cathodic path open, and after Wake or a Gap at once.
+xanoddelay  anodic           anoddelay       vdd vss opastim_delay length=700 side=22
 
 * main
 xaweakset   aweaksetb        aweakset        vdd vss opastim_inv
-xamainsetb  aweakset aweakdelay amainsetb    vdd vss opastim_nand2
+xamainsetb  aweakset aweak anoddelay amainsetb vdd vss opastim_nand3
 xamainholdb amain arelheld   amainholdb      vdd vss opastim_nand2
 xamainon    amainsetb amainholdb amainon     vdd vss opastim_nand2 wn=4 wp=4
 xamainoff   amainon          amainoff        vdd vss opastim_inv wn=2 wp=4
@@ -165,19 +181,19 @@ xawake      awakeb           awake           vdd vss opastim_inv
 * DAC enable and bits
 * ===========================================================================
 * On in the cathodic phase once cmain is seen closed, otherwise once steering
-* is seen closed with the cathodic path open. ready holds it off until the
-* cascode biases are up after en, so a phase that comes with en does not
-* overshoot.
+* is seen closed with the cathodic path open, and kept on until the anodic
+* path is seen open. ready holds it off until the cascode biases are up
+* after en, so a phase that comes with en does not overshoot.
 xcathonb    cath cclosed     cathonb         vdd vss opastim_nand2
 xidleonb    cathodicb steer copen idleonb    vdd vss opastim_nand3
-xdacwanted  cathonb idleonb  dacwanted       vdd vss opastim_nand2
+xdacwanted  cathonb idleonb aopen dacwanted vdd vss opastim_nand3
 
 * bias settled
 * vbn and vcn overshoot on their way up after en (vcn to 1.7 V against
 * 1.33 V at typical) and ready can rise during the overshoot, so it is taken
 * after 200 um and 22 x 22 um, about 150 ns.
 xsettled    ready            settled         vdd vss opastim_delay length=200 side=22
-xdaconb     en settled dacwanted daconb      vdd vss opastim_nand3 wn=4 wp=2
+xdaconb     enheld settled dacwanted daconb  vdd vss opastim_nand3 wn=4 wp=2
 xdacon      daconb           dacon           vdd vss opastim_inv wn=2 wp=4
 
 * bit gates scaled to their loads, 40 fF (bit 0) to 190 fF (bit 4)

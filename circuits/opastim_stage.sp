@@ -28,14 +28,14 @@ xshort_q    short_hb vccdok  short_q vdd vss opastim_nand2
 xdriver en_q cath_q anod_q code0_h code1_h code2_h code3_h code4_h short_q
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
 + shortg shortgb
-+ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb vdd vss
-+ opastim_driver
++ b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4 ready awake awakeb mirroren
++ vdd vss opastim_driver
 
 * biases
 xcbias iref awake awakeb vbn vcn vpc ready vdd vss opastim_cbias
 
 * output stage
-xcore out vbn vcn vpc en_q b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
+xcore out vbn vcn vpc mirroren b0 b1 b2 b3 b4 bb0 bb1 bb2 bb3 bb4 s0 s1 s2 s3 s4
 + trim0 trim1 trim2 trim3 steer steerb cweak cweakb cmain cmainb
 + aweak aweakb amain amainb arel arelb vret shortg shortgb vdd vss opastim_core
 
