@@ -5,6 +5,9 @@
 * their own gate nets. A weak switch's true gate is driven from its
 * complement, so it moves last and stands for the pair. A main switch's two
 * gates move together, so both are sensed.
+* Each switch's hold latches on its drive node, not on the gate net behind
+* the slow edge's resistor: a kick coupled onto that high-impedance net
+* could set the hold and close a switch with nothing asking for it.
 
 .subckt opastim_driver en cath anod code0 code1 code2 code3 code4 shortreq
 + steer steerb cweak cweakb cmain cmainb aweak aweakb amain amainb arel arelb
@@ -86,7 +89,7 @@ xsteer      steerb           steer           vdd vss opastim_inv wn=2 wp=4
 
 * weak
 xcweaksetb  cathodic steeropen aopen cweaksetb vdd vss opastim_nand3
-xcweakholdb cweak bitson     cweakholdb      vdd vss opastim_nand2
+xcweakholdb cweakon bitson   cweakholdb      vdd vss opastim_nand2
 xcweakon    cweaksetb cweakholdb cweakon     vdd vss opastim_nand2
 * Slow gate edges: in the layout the weak gates run beside the main switch
 * gates, which their resistors leave at a high impedance, and a sharp weak
@@ -106,7 +109,7 @@ xcathdelay  cathodic         cathdelay       vdd vss opastim_delay length=726 si
 * main
 xcweakset   cweaksetb        cweakset        vdd vss opastim_inv
 xcmainsetb  cweakset cweak cathdelay cmainsetb vdd vss opastim_nand3
-xcmainholdb cmain bitson     cmainholdb      vdd vss opastim_nand2
+xcmainholdb cmainon bitson   cmainholdb      vdd vss opastim_nand2
 xcmainon    cmainsetb cmainholdb cmainon     vdd vss opastim_nand2 wn=4 wp=4
 xcmainoff   cmainon          cmainoff        vdd vss opastim_inv wn=2 wp=4
 
@@ -123,7 +126,7 @@ xcmainb     cmainon          cmainb          vdd vss opastim_slowinv length=80
 
 * weak
 xaweaksetb  anodic steer copen aweaksetb     vdd vss opastim_nand3
-xaweakholdb aweak arelheld   aweakholdb      vdd vss opastim_nand2
+xaweakholdb aweakon arelheld aweakholdb      vdd vss opastim_nand2
 xaweakon    aweaksetb aweakholdb aweakon     vdd vss opastim_nand2
 xaweakb     aweakon          aweakb          vdd vss opastim_slowinv length=40
 xaweak      aweakb           aweak           vdd vss opastim_slowinv length=40
@@ -137,7 +140,7 @@ xanoddelay  anodic           anoddelay       vdd vss opastim_delay length=700 si
 * main
 xaweakset   aweaksetb        aweakset        vdd vss opastim_inv
 xamainsetb  aweakset aweak anoddelay amainsetb vdd vss opastim_nand3
-xamainholdb amain arelheld   amainholdb      vdd vss opastim_nand2
+xamainholdb amainon arelheld amainholdb      vdd vss opastim_nand2
 xamainon    amainsetb amainholdb amainon     vdd vss opastim_nand2 wn=4 wp=4
 xamainoff   amainon          amainoff        vdd vss opastim_inv wn=2 wp=4
 

@@ -471,11 +471,6 @@ These items of the design review and of the sign-off stay open, each with
 a row in ``signoff/pending``. None of them breaks a row of the
 specification.
 
-- In anodic-first order, and in either order with a gap, a one-cycle
-  pulse at code 31 leaves 7 to 8 % of its phase charge, against 0.2 to
-  0.4 % in cathodic-first order without a gap. An anodic phase that does
-  not follow a cathodic phase starts about 190 ns earlier against its clock
-  edge.
 - The trim map's 3-sigma error over 10 draws is 0.182 % at slow against
   the 0.15 % row. No single draw exceeds 0.137 %, and the nominal error is
   0.063 %.

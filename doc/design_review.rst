@@ -499,14 +499,14 @@ its figure stands in ``signoff/pending``.
      - In anodic-first order or with a gap the anodic current ends on
        the cascode release alone.
      - major
-     - Open. A driver that times each main switch from its own request
-       and ends every anodic phase on the cascode release met the rows on
-       the nominal circuit but failed under mismatch at fast, and was
-       taken out (failure note 28). The rows stand in
-       ``signoff/pending``.
+     - Each main switch closes a fixed delay after its own phase request,
+       and ``en``, the DAC and the mirror's gate clamp are held in the
+       driver until ``amain`` is seen open, so every anodic phase ends on
+       the cascode release. Each switch's hold latches on its drive node,
+       which a kick on the gate net cannot set (failure note 28).
      - ``anodic_first`` bench, own rows ``balance_anodic_gap0`` and
-       ``balance_anodic_gap31`` at every corner: 7.1 to 8.4 % (``.ci/run``
-       at commit 2405df2).
+       ``balance_anodic_gap31`` at every corner (``.ci/run`` in the
+       README); the first cut read 7.1 to 8.4 %.
    * - 44
      - Without shorting, a first Short from the compliance edge would
        drive 200 uA.

@@ -409,11 +409,18 @@ read 0.013 to 0.290 % (``signoff sim`` of ``anodic_first`` and ``balance``,
 nominal circuit, commit d2c3974). Its ``.ci/run`` on a clean clone failed
 (commit 6a215a2): at fast, mismatch draw 4 of ``trim_map`` sank 110.8 uA
 through the anodic request with no trim step in it, and draw 13 of the
-``dnl`` block run read an anodic current of -3.5 uA at code 1. The attempt
-was taken out again.
+``dnl`` block run read an anodic current of -3.5 uA at code 1. In draw 4
+``cmain`` rose 400 ns into the anodic phase with ``cweak`` open and its
+set gate idle: the closing anodic switches kicked the ``cmain`` gate net,
+which sits behind the 75 um resistor of its slow edge, and the hold
+``nand(cmain, bitson)`` took the kick as a closed switch and latched it,
+because ``bitson`` stays high while the DAC runs into the mirror.
 
-Fix: open. The rows ``balance_anodic_gap0`` and ``balance_anodic_gap31``
-stand in ``signoff/pending``.
+Fix: each hold latches on its switch's drive node (``cweakon``,
+``cmainon``, ``aweakon``, ``amainon``) instead of the gate net, with the
+first attempt's timing kept. Draw 4 then sources 110.4 uA, ``trim_map`` at
+fast reads 0.094 % over its 10 draws and ``dnl`` at fast 0.134 LSB over 13
+draws (``signoff sim`` at fast, commit FIXCOMMIT).
 
 29. Trim map at its limit under new draws
 =========================================
