@@ -420,7 +420,7 @@ Fix: each hold latches on its switch's drive node (``cweakon``,
 ``cmainon``, ``aweakon``, ``amainon``) instead of the gate net, with the
 first attempt's timing kept. Draw 4 then sources 110.4 uA, ``trim_map`` at
 fast reads 0.094 % over its 10 draws and ``dnl`` at fast 0.134 LSB over 13
-draws (``signoff sim`` at fast, commit FIXCOMMIT).
+draws (``signoff sim`` at fast, commit 18dac42).
 
 29. Trim map at its limit under new draws
 =========================================
