@@ -412,10 +412,10 @@ its figure stands in ``signoff/pending``.
      - Own row ``equalisation``: the voltage across each main switch as
        it closes, ``xn`` and ``xp`` against ``out``, at every corner. The
        fault ``main_with_weak`` is aimed at it.
-     - ``glitch`` at the three corners (commit bef18f6): 8.27 mV typical,
-       8.18 mV slow, 9.20 mV fast against 50 mV. With ``main_with_weak``
-       it reads 429 to 518 mV at every corner (fault runs of ``.ci/run``
-       on a clean clone at commit 1368542).
+     - ``glitch`` at the three corners in ``.ci/run`` on a clean clone at
+       commit 1b65d28: 10.2 mV typical, 10.1 mV slow, 11.4 mV fast against
+       50 mV. With ``main_with_weak`` it reads 443 to 585 mV at every
+       corner in that run's fault runs.
    * - 32
      - ``charge_balance`` passed without the trim.
      - major

@@ -263,7 +263,7 @@ of poly resistor). The largest edge current on the extracted core became
 11.2 uA at fast and 8.2 uA at typical (``glitch`` bench).
 
 21. Slow logic view taken hot
-======================
+=============================
 
 The sequencer's flow first had ``ss_100C_1v60`` as its slow view. OpenSTA
 on the routed sequencer, with one view loaded at a time, gave 2556.09 ns
