@@ -43,9 +43,9 @@ test_error measure.flow.router.no_count {
 test_error measure.flow.router.no_file {case flow_route_absent.rpt} "*no such readable file*"
 
 # KLayout DRC
-test       measure.flow.klayout.clean     {flow_reports::klayout_violations [case flow_klayout_clean.lyrdb]}     0
-test       measure.flow.klayout.two       {flow_reports::klayout_violations [case flow_klayout_two.lyrdb]}       2
-test_error measure.flow.klayout.truncated {flow_reports::klayout_violations [case flow_klayout_truncated.lyrdb]} "*not a complete report database*"
+test       measure.flow.klayout.clean     {flow_reports::klayout_violations [case flow_klayout_clean.xml]}     0
+test       measure.flow.klayout.two       {flow_reports::klayout_violations [case flow_klayout_two.xml]}       2
+test_error measure.flow.klayout.truncated {flow_reports::klayout_violations [case flow_klayout_truncated.xml]} "*not a complete report database*"
 test_error measure.flow.klayout.no_items  {flow_reports::klayout_violations "<report-database>\n</report-database>\n"} "*no item list*"
 test_error measure.flow.klayout.empty     {flow_reports::klayout_violations {}} "*not a complete report database*"
 
