@@ -68,21 +68,26 @@ celec electrode vret 25n
 
 .control
 run
-let icath = (i(vprobe) - abs(i(vprobe))) / 2
-meas tran qcath_gap0  integ icath from=0 to=28u
-meas tran qnet_gap0   integ i(vprobe) from=0 to=28u
-meas tran qcath_gap31 integ icath from=28u to=149.6u
-meas tran qnet_gap31  integ i(vprobe) from=28u to=149.6u
-meas tran imax max i(vprobe) from=0 to=149.6u
-meas tran imin min i(vprobe) from=0 to=149.6u
-let gap0_pct  = 100 * abs(qnet_gap0) / abs(qcath_gap0)
-let gap31_pct = 100 * abs(qnet_gap31) / abs(qcath_gap31)
-let charge_gap0_pc  = abs(qcath_gap0) * 1e12
-let charge_gap31_pc = abs(qcath_gap31) * 1e12
-let peak_ua = abs(imax) * 1e6
-if abs(imin) > abs(imax)
-  let peak_ua = abs(imin) * 1e6
-end
+
+* net charge of each pulse, share of its cathodic charge
+let charge_signal = i(vprobe)
+let charge_from = 0
+let charge_to = 28e-6
+.include measure/charge.inc
+let gap0_pct = charge_share_pct
+let charge_gap0_pc = charge_cathodic * 1e12
+let charge_from = 28e-6
+let charge_to = 149.6e-6
+.include measure/charge.inc
+let gap31_pct = charge_share_pct
+let charge_gap31_pc = charge_cathodic * 1e12
+
+* largest output current
+let peak_signal = i(vprobe)
+let peak_from = 0
+let peak_to = 149.6e-6
+.include measure/peak.inc
+let peak_ua = peak_magnitude * 1e6
 print charge_gap0_pc charge_gap31_pc gap0_pct gap31_pct peak_ua
 .endc
 .end

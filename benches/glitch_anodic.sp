@@ -67,49 +67,44 @@ celec electrode vret 25n
 .control
 run
 
-* edges at the sequencer's outputs
-meas tran en_on_s    when v(en)=$&half rise=1
-meas tran anod_on_s  when v(anod)=$&half rise=1
-meas tran anod_off_s when v(anod)=$&half fall=1
-meas tran cath_on_s  when v(cath)=$&half rise=1
-meas tran cath_off_s when v(cath)=$&half fall=1
-meas tran en_off_s   when v(en)=$&half fall=1
+* phase and en edges at the sequencer's outputs, after the supply ramp
+let crossing_level = half
+let crossing_after = 1e-6
+let edge_peak_times = -1 * unitvec(6)
+set crossing_signal = "v(en)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[0] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[5] = crossing_time
+set crossing_signal = "v(anod)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[1] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[2] = crossing_time
+set crossing_signal = "v(cath)"
+set crossing_edge = rise
+.include measure/crossing.inc
+let edge_peak_times[3] = crossing_time
+set crossing_edge = fall
+.include measure/crossing.inc
+let edge_peak_times[4] = crossing_time
 
 * largest magnitude within 1 us of each edge
-let iabs = abs(i(vprobe)) * 1e6
-let from_en_on    = en_on_s - 1e-6
-let to_en_on      = en_on_s + 1e-6
-let from_anod_on  = anod_on_s - 1e-6
-let to_anod_on    = anod_on_s + 1e-6
-let from_anod_off = anod_off_s - 1e-6
-let to_anod_off   = anod_off_s + 1e-6
-let from_cath_on  = cath_on_s - 1e-6
-let to_cath_on    = cath_on_s + 1e-6
-let from_cath_off = cath_off_s - 1e-6
-let to_cath_off   = cath_off_s + 1e-6
-let from_en_off   = en_off_s - 1e-6
-let to_en_off     = en_off_s + 1e-6
-meas tran en_on_ua    max iabs from=$&from_en_on    to=$&to_en_on
-meas tran anod_on_ua  max iabs from=$&from_anod_on  to=$&to_anod_on
-meas tran anod_off_ua max iabs from=$&from_anod_off to=$&to_anod_off
-meas tran cath_on_ua  max iabs from=$&from_cath_on  to=$&to_cath_on
-meas tran cath_off_ua max iabs from=$&from_cath_off to=$&to_cath_off
-meas tran en_off_ua   max iabs from=$&from_en_off   to=$&to_en_off
-
-let peaks = vector(6)
-let peaks[0] = en_on_ua
-let peaks[1] = anod_on_ua
-let peaks[2] = anod_off_ua
-let peaks[3] = cath_on_ua
-let peaks[4] = cath_off_ua
-let peaks[5] = en_off_ua
-let glitch_ua = vecmax(peaks)
+let edge_peak_signal = i(vprobe)
+let edge_peak_width = 1e-6
+.include measure/edge_peak.inc
+let glitch_ua = edge_peak_worst * 1e6
 
 * net charge of the pulse, share of its cathodic charge
-let icath = (i(vprobe) - abs(i(vprobe))) / 2
-meas tran qcath integ icath from=0 to=315.2u
-meas tran qnet  integ i(vprobe) from=0 to=315.2u
-let amplitude1_pct = 100 * abs(qnet) / abs(qcath)
+let charge_signal = i(vprobe)
+let charge_from = 0
+let charge_to = 315.2e-6
+.include measure/charge.inc
+let amplitude1_pct = charge_share_pct
 print glitch_ua amplitude1_pct
 .endc
 .end

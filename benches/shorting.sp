@@ -54,10 +54,14 @@ celec_low electrode_low vret 25n
 run
 
 * onset: largest current once the path has closed
-let ihigh = abs(i(vprobe_high)) * 1e6
-let ilow  = abs(i(vprobe_low)) * 1e6
-meas tran high_ua max ihigh from=2u to=12u
-meas tran low_ua  max ilow  from=2u to=12u
+let peak_from = 2e-6
+let peak_to = 12e-6
+let peak_signal = i(vprobe_high)
+.include measure/peak.inc
+let high_ua = peak_magnitude * 1e6
+let peak_signal = i(vprobe_low)
+.include measure/peak.inc
+let low_ua = peak_magnitude * 1e6
 let onset_ua = max(high_ua, low_ua)
 
 * path resistance from out to vret at the end, with the current flowing
