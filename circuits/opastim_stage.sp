@@ -18,7 +18,7 @@ xshift_sh   short short_h short_hb vccd vdd vss opastim_lshift
 * logic supply loss
 * The shifters keep their last state when vccd falls, so en and the phases
 * are forced low and shorting is requested from the vdd domain.
-xvccdsense  vccd vccdok vccdlost vdd vss opastim_vccdsense
+xvccdsense  vccd vret vccdok vccdlost vdd vss opastim_vccdsense
 xen_q       en_hb vccdlost   en_q    vdd vss opastim_nor2 wn=2 wp=8
 xcath_q     cath_hb vccdlost cath_q  vdd vss opastim_nor2 wn=2 wp=8
 xanod_q     anod_hb vccdlost anod_q  vdd vss opastim_nor2 wn=2 wp=8
