@@ -70,9 +70,9 @@ and the signals between them.
 
 ``opastim_seq`` latches the pulse settings and steps through the pulse.
 ``opastim_lshift`` moves its outputs to the ``vdd`` domain and gives a low
-output while ``vccd`` is absent. ``opastim_vccdsense`` watches ``vccd``
-from the ``vdd`` domain. ``opastim_driver`` orders the switch edges of both
-phases and of the shorting path with interlocks. ``opastim_cbias`` takes
+output while ``vccd`` is absent. ``opastim_vccdsense`` compares ``vccd``
+with ``vret`` from the ``vdd`` domain. ``opastim_driver`` orders the switch
+edges of both phases and of the shorting path with interlocks. ``opastim_cbias`` takes
 ``iref`` when awake, makes the cascode biases and clamps every bias node in
 sleep. ``opastim_core`` holds the DAC, the mirror with its trim, the output
 switches and the shorting path, and is the drawn part of the macro.
@@ -159,8 +159,9 @@ The table lists the channel's pins. Logic pins switch at half of ``vccd``.
    * - ``vret``
      - input
      - ``vdd/2``
-     - Electrode return, held at half the supply outside the macro, and the
-       far end of the shorting path
+     - Electrode return, held at half the supply outside the macro, the
+       far end of the shorting path and the supply-loss detector's
+       reference
 
 The sequencer drives the stage through the signals in the next table. They
 are ``vccd``-level outputs of flip-flops.
@@ -311,17 +312,22 @@ its layout.
 The level shifters keep their last state when ``vccd`` falls while
 ``vdd`` stays up, so a phase in progress would otherwise run on until the
 electrode reached the compliance edge. ``opastim_vccdsense`` in the
-``vdd`` domain trips when ``vccd`` falls under about 1 V (0.92 V typical,
-1.02 V slow and 0.96 V fast, falling) and clears again between 1.1 and
-1.3 V rising. It draws under 6 nA with ``vccd`` present. These figures
-come from a simulation of the detector alone at the three corners. When it
-trips it forces ``en``, ``cath`` and ``anod`` low after the shifters and
-requests shorting, and the shorting path still waits for the phase's path
-to be seen open. The time to stop a phase and the interlock margin are rows of
-the sign-off (``vccd_loss_stop`` and ``shorting_interlock``, section 5).
-When ``vccd`` returns, the logic's reset holds the sequencer, and the
-sequencer leaves reset into Short if ``short_en`` is high, so the
-electrode stays shorted until the next ``start``.
+``vdd`` domain compares ``vccd`` with ``vret``. It trips when ``vccd``
+falls to between 0.69 V (slow, 3.3 V) and 0.98 V (fast, 3.6 V), because
+the trip follows ``vret`` less an NMOS threshold, and it clears again
+between 1.05 and 1.22 V rising. With ``vccd`` present it draws only
+leakage, at most 1.2 nA together with the gates that it drives. These
+figures come from the ``vccdsense`` bench, which sweeps ``vccd`` over
+40 us each way at the detector alone (``signoff sim`` at the three
+corners with ``vdd`` at 3.3 and 3.6 V, commit 4892d43), and they are rows of
+section 5. When it trips it forces ``en``, ``cath`` and ``anod`` low after
+the shifters and requests shorting, and the shorting path still waits for
+the phase's path to be seen open. The time to stop a phase and the
+interlock margin are rows of the sign-off (``vccd_loss_stop`` and
+``shorting_interlock``, section 5). When ``vccd`` returns, the logic's
+reset holds the sequencer, and the sequencer leaves reset into Short if
+``short_en`` is high, so the electrode stays shorted until the next
+``start``.
 
 4.4 Electrode voltage over many pulses
 --------------------------------------

@@ -351,7 +351,8 @@ first cut. The other benches were not run at the crossings.
 
 The third review read the landed design and ran it, and then read the plan
 for modes, the drawn stage and the tile. Rows 27 to 42 come from the first
-reading, rows 43 to 47 from the plan. Figures name the ``signoff sim`` run
+reading, rows 43 to 47 from the plan. Row 48 came later, when the sleep
+current limit was run with ``vccd`` at both ends of its range. Figures name the ``signoff sim`` run
 that made them, one bench at the named corners on the extracted core,
 unless the row says otherwise. A row whose fix is not built says so, and
 its figure stands in ``signoff/pending``.
@@ -536,3 +537,10 @@ its figure stands in ``signoff/pending``.
      - major
      - Later, with the compact stage.
      - Later.
+   * - 48
+     - At fast with ``vccd`` at 1.6 V the detector's load conducts: 210 nA
+       asleep.
+     - major
+     - The detector compares ``vccd`` with ``vret`` in a latch (failure
+       note 30).
+     - ``sleep_current`` at both ends of ``vccd``; ``vccdsense`` rows.

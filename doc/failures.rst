@@ -438,3 +438,30 @@ draws to another. No single draw exceeded 0.137 %.
 Fix: none yet. The row sits at its limit with this mirror. It stands in
 ``signoff/pending`` with its figure until the trim stacks match better,
 which the compact core of the next step can give with larger units.
+
+30. Supply-loss detector conducting with vccd low in its range
+==============================================================
+
+With the sleep current limit run at the fast corner with ``vccd`` at both
+ends of its range, the ``sleep`` bench read 210.3 nA with ``vccd`` at
+1.6 V against 100 nA, and 29.0 nA at 1.95 V (commit 1eb48fa). The detector
+of note 26 compared ``vccd`` with ``vdd``. Its load had its gate at
+``vccd`` and its source one PMOS threshold under ``vdd``, 2.73 V at fast,
+so at ``vccd`` = 1.6 V it saw about 1.1 V of gate drive and conducted into
+the sense device. ``vdd - vccd`` spans 1.35 to 2.0 V over the pin ranges,
+and no threshold stack tells that window from a loss at every corner.
+The locked fast corner sets ``vccd`` to 1.95 V, and the detector's idle
+current had been read only at each corner's own ``vccd``.
+
+Fix: ``opastim_vccdsense`` is a latch that compares ``vccd`` with
+``vret``. An NMOS with its gate at ``vret`` and its source at ``vccd``
+pulls the lost side down once ``vccd`` falls a threshold under ``vret``,
+and an NMOS gated by ``vccd`` sets the ok side. Each state holds with no
+current path. The ``sleep`` bench now also runs the stage in Short and at
+trim codes 0, 8 and 15, and reads 11.4 to 12.2 nA at fast with ``vccd`` at
+1.6 and 1.95 V. The ``vccdsense`` bench reads at most 1.2 nA for the
+detector and its loads, a trip at 0.69 to 0.98 V and a clear at 1.05 to
+1.22 V, at the three corners with ``vdd`` at 3.3 and 3.6 V (``signoff sim``
+at each corner). The body of the ``vret`` device was tried at ``vccd``,
+which raised the trip by about 0.15 V but let 6.1 nA through it at fast,
+3.6 V and ``vccd`` = 1.6 V, so it stays at ``vss``.
