@@ -36,7 +36,8 @@ The features are:
 - shorting of the electrode to ``vret`` after a pulse, through about
   4 kOhm
 - charge balance within 1 % after trim, at code 31 and 31 cycles
-- edge glitch at most 20 uA at code 1, edge peak at most 125 uA at code 31
+- edge glitch at most 20 uA at code 1, except the first edge after a long
+  sleep (section 8), edge peak at most 125 uA at code 31
 - wake from enable within 2 us, sleep current at most 100 nA at 70 C
 - 4-bit production trim of the mirror ratio in steps of 0.75 % at code 31
 - output compliance of ``vret`` +-0.9 V within 3 % of the current

@@ -353,9 +353,9 @@ and the block drew 4.5 uA at typical (trip simulation of the block alone,
 ``vccd`` ramped up and down in 40 us).
 
 Fix: the keeper is W=0.42 L=20 and the sense device W=0.42 L=2, against a
-W=0.42 L=1 load. The detector trips at 0.92 V (typical), 1.02 V (slow) and
-0.96 V (fast) with ``vccd`` falling and at 1.1 to 1.3 V rising, and draws
-under 6 nA with ``vccd`` present.
+W=0.42 L=1 load. The detector then trips when ``vccd`` falls under about
+1 V and clears again at 1.1 to 1.3 V rising. Note 30 replaced this
+detector.
 
 27. Interlock judged at too low a gate voltage
 ==============================================
