@@ -376,7 +376,7 @@ final netlist then passes the same logic bench on the PDK's functional
 cell models.
 
 The plots below were drawn by ``make plots`` from the sign-off run of
-``.ci/run`` on a clean clone at commit 1b65d28, on the extracted
+``.ci/run`` on a clean clone at commit ef43220, on the extracted
 ``opastim_core`` with the other blocks as schematics. The two pulses of the whole channel at typical show
 the phase currents and the electrode voltage.
 
@@ -475,17 +475,19 @@ only).
 
 These items of the design review and of the sign-off stay open, each with
 a row in ``signoff/pending``. None of them breaks a row of the
-specification.
+specification. Their figures come from the sign-off run of ``.ci/run`` on
+a clean clone at commit ef43220 where no other run is named.
 
-- The trim map's 3-sigma error over 10 draws is 0.193 % at slow against
-  the 0.15 % row, and its nominal error there is 0.063 %.
+- The trim map's 3-sigma error over 10 draws is 0.1502 % at slow against
+  the 0.15 % row, and its nominal error there is 0.063 % (``signoff sim``
+  of ``trim_map`` at slow without draws, commit 3fd4d3f).
 - The phase starts overshoot the flat current at code 31 by 6.7 % at
   typical and up to 8.2 % at fast, against the 3 % row of the plan,
   inside the 125 uA edge limit.
 - ``xn`` and ``xp`` float through sleep, so the first edge after a long
   sleep can exceed the edge-glitch row at fast. Steering still moves at
   the ``en`` edges, where the glitch bench reads 12.1 to 13.8 uA.
-- During the supply ramp the output switches' gates see 0.67 to 1.00 V
+- During the supply ramp the output switches' gates see 0.67 to 0.99 V
   of drive before the logic settles, although the charge into the
   electrode stays under 0.3 pC.
 - The drawn core's own configuration holds its two rows (the code-31 sink
