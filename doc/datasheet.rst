@@ -480,7 +480,7 @@ a clean clone at commit ef43220 where no other run is named.
 
 - The trim map's 3-sigma error over 10 draws is 0.1502 % at slow against
   the 0.15 % row, and its nominal error there is 0.063 % (``signoff sim``
-  of ``trim_map`` at slow without draws, commit 3fd4d3f).
+  of ``trim_map`` at slow without draws, commit cb6a671).
 - The phase starts overshoot the flat current at code 31 by 6.7 % at
   typical and up to 8.2 % at fast, against the 3 % row of the plan,
   inside the 125 uA edge limit.
